@@ -1,0 +1,29 @@
+* Lograd segmented core
+.include lograd_unit.spice
+
+.subckt lograd_core gp gn dp dn cas1 cas2 cas4 rep_g rep_d vdd vss
+
+* segment of one unit
+X1a gp gn dp dn cas1 vss lograd_unit
+
+* segment of two units
+X2a gp gn dp dn cas2 vss lograd_unit
+X2b gp gn dp dn cas2 vss lograd_unit
+
+* segment of four units
+X4a gp gn dp dn cas4 vss lograd_unit
+X4b gp gn dp dn cas4 vss lograd_unit
+X4c gp gn dp dn cas4 vss lograd_unit
+X4d gp gn dp dn cas4 vss lograd_unit
+
+* replica, 168 um x 0.15 um (25 um2) at the units' finger geometry and current density
+XMrep rep_mid rep_g vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=168 nf=42 ad=48.7 as=48.7 pd=28.4 ps=28.4
+XMrepc rep_d vdd rep_mid vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=630 nf=63 ad=283.5 as=283.5 pd=38.4 ps=38.4
+
+* estimated wire loads, removed once the core is drawn
+Cwire_gp gp vss 60f
+Cwire_gn gn vss 60f
+Cwire_dp dp vss 80f
+Cwire_dn dn vss 80f
+
+.ends lograd_core

@@ -1,0 +1,1 @@
+"""Lograd measurement and model code"""
