@@ -34,3 +34,17 @@ Bn src_n 0 v = -{amplitude}*sin(2*pi*{freq}*time)*min(time/{rise}, 1)
 Rp src_p rf_p 25
 Rn src_n rf_n 25
 .ends board_source
+
+* differential source whose peak voltage a side follows the node env
+.subckt board_source_envelope rf_p rf_n env freq=2.44e9
+Bp src_p 0 v = v(env)*sin(2*pi*{freq}*time)
+Bn src_n 0 v = -v(env)*sin(2*pi*{freq}*time)
+Rp src_p rf_p 25
+Rn src_n rf_n 25
+.ends board_source_envelope
+
+* static code pin: a 1 kohm driver held at its level from the operating point on
+.subckt board_code pin level=0
+Vcode drive 0 dc {level}
+Rcode drive pin 1k
+.ends board_code

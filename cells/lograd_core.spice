@@ -16,9 +16,12 @@ X4b gp gn dp dn cas4 vss lograd_unit
 X4c gp gn dp dn cas4 vss lograd_unit
 X4d gp gn dp dn cas4 vss lograd_unit
 
-* replica, 168 um x 0.15 um (25 um2) at the units' finger geometry and current density
-XMrep rep_mid rep_g vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=168 nf=42 ad=48.7 as=48.7 pd=28.4 ps=28.4
-XMrepc rep_d vdd rep_mid vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=630 nf=63 ad=283.5 as=283.5 pd=38.4 ps=38.4
+* replica, 168 um x 0.15 um (25 um2) in the units' 4 um fingers, run at the units' current density
+XMrep rep_mid rep_g vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=168 nf=42 ad=24.36 as=25.52 pd=180.2 ps=188.8
+
+* replica cascode at the units' width ratio (280/168 against 80/48) in their 10 um fingers,
+* so its source sits at the units' common-source drain voltage
+XMrepc rep_d vdd rep_mid vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=280 nf=28 ad=67.5 as=63 pd=313.5 ps=292.6
 
 * estimated wire loads, removed once the core is drawn
 Cwire_gp gp vss 60f

@@ -1,0 +1,33 @@
+* Lograd replica overdrive
+.include ../cells/lograd_core.spice
+.include ../cells/lograd_bias.spice
+.include board.spice
+
+* supply and enable
+Xsupply vdd vss board_supply
+Ven en_drive 0 pwl(0 0 100n 0 101n {vdd})
+Ren en_drive en 1k
+
+* bias and core, cascode gates and drains at vdd
+Xbias en rep_g rep_d vbias vdd vss lograd_bias
+Xcore gp gn vdd vdd vdd vdd vdd rep_g rep_d vdd vss lograd_core
+
+* centre tap of the input match: its poly resistor, then the coil halves
+XRtap vbias tap vss sky130_fd_pr__res_high_po w=1 l=5
+Rcoil_p tap gp 1
+Rcoil_n tap gn 1
+
+* threshold probe: ten times one side's gate area, at the power devices' gate and drain
+Eprobe probe_d vss xcore.x1a.midp vss 1
+XMprobe probe_d gp vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2240 nf=560 ad=649.6 as=649.6 pd=5129 ps=5129
+
+.control
+set num_threads=1
+save v(gp) @m.xmprobe.msky130_fd_pr__nfet_01v8[vth]
+tran 10n 15u
+let last = length(time) - 1
+let vth = @m.xmprobe.msky130_fd_pr__nfet_01v8[vth]
+let vov_mv = 1000*(v(gp)[last] - vth[last])
+echo "vov_mv = $&vov_mv"
+.endc
+.end

@@ -1,0 +1,50 @@
+* Lograd bias loop gain
+.include ../cells/lograd_core.spice
+.include ../cells/lograd_bias.spice
+.include board.spice
+
+* supply and enable, straight from the source because the open loop swings the units' current
+* through the bond wires' resistance, which closes a second loop around the break
+Vsupply vdd 0 {vdd}
+Vground vss 0 0
+Ven en_drive 0 {vdd}
+Ren en_drive en 1k
+
+* bias and core, loop opened at the replica gate
+Xbias en gate_amp rep_d vbias vdd vss lograd_bias
+Xcore gp gn vdd vdd vdd vdd vdd gate_rep rep_d vdd vss lograd_core
+
+* centre tap of the input match: its poly resistor, then the coil halves
+XRtap vbias tap vss sky130_fd_pr__res_high_po w=1 l=5
+Rcoil_p tap gp 1
+Rcoil_n tap gn 1
+
+* loop break, closed at DC and open at every analysis frequency
+Lbreak gate_amp gate_rep 1e12
+Cbreak inject gate_rep 1e3
+Vinject inject 0 dc 0 ac 1
+
+* copy of the replica gate so the amplifier keeps its load while the loop is open
+Eload load_d vss xcore.rep_mid vss 1
+XMload load_d gate_amp vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=168 nf=42 ad=48.7 as=48.7 pd=28.4 ps=28.4
+
+.control
+set num_threads=1
+save v(gate_amp) v(gate_rep)
+ac dec 20 10 10g
+let loop = -v(gate_amp)/v(gate_rep)
+let gain_db = db(loop)
+let phase_deg = 180/pi*cph(loop)
+
+* measure the crossing, and print nothing if the gain never reaches 0 dB
+meas ac dc_gain_db find gain_db at=10
+meas ac f_unity when gain_db=0 fall=1
+meas ac phase_unity find phase_deg when gain_db=0 fall=1
+* wrap the phase into (-360, 0] before taking the margin
+let phase_wrapped = phase_unity - 360*ceil(phase_unity/360)
+let phase_margin_deg = 180 + phase_wrapped
+echo "loop_gain_db = $&dc_gain_db"
+echo "unity_hz = $&f_unity"
+echo "phase_margin_deg = $&phase_margin_deg"
+.endc
+.end

@@ -1,0 +1,37 @@
+* Lograd bias start-up and wake-up
+.include ../cells/lograd_pa.spice
+.include board.spice
+
+* supply ramped from zero in 1 us through the board's bond wires
+Vsupply vdd_board 0 pwl(0 0 1u {vdd})
+Cboard vdd_board board_esl 100n
+Lesl board_esl 0 0.5n
+Xvdd vdd vdd_board bondwire l=1n
+Xvss vss 0 bondwire l=0.5n
+
+* code 111 with the supply, 000 from 15 us to 20 us, then 111 again
+.param t_sleep=15u t_wake=20u
+Vcode code_drive 0 pwl(0 0 1u {vdd} {t_sleep} {vdd} {t_sleep+1n} 0 {t_wake} 0 {t_wake+1n} {vdd})
+Rcode0 code_drive code0 1k
+Rcode1 code_drive code1 1k
+Rcode2 code_drive code2 1k
+
+* amplifier with the inputs on 25 ohm and the antenna on the board
+Xpa rf_p rf_n ant ant_rtn code0 code1 code2 vdd vss lograd_pa
+Rsource_p rf_p 0 25
+Rsource_n rf_n 0 25
+Xantenna ant ant_rtn board_antenna
+
+* threshold probe: ten times one side's gate area, at the power devices' gate and drain
+Eprobe probe_d vss xpa.xcore.x1a.midp vss 1
+XMprobe probe_d xpa.gp vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2240 nf=560 ad=649.6 as=649.6 pd=5129 ps=5129
+
+.control
+set num_threads=1
+save v(xpa.gp) v(vss) @m.xmprobe.msky130_fd_pr__nfet_01v8[vth]
+tran 5n 35u 0 5n
+let gate = v(xpa.gp) - v(vss)
+let vth = @m.xmprobe.msky130_fd_pr__nfet_01v8[vth]
+wrdata startup.dat gate vth
+.endc
+.end

@@ -1,0 +1,46 @@
+* Lograd output match
+.include ../models/coil.spice
+
+.subckt lograd_match_out dp dn ant ant_rtn vdd vss
+
+* drain chokes, 9.3 nH, tune 0.39 pF of drain capacitance a side
+XLcp dp sup coil l=9.3n
+XLcn dn sup coil l=9.3n
+
+* supply feed of the chokes' shared node
+XLf vdd sup coil l=1.5n
+
+* common-mode stability resistor, 12 ohm, with its 40 pF decoupling
+XRs sup sdec sky130_fd_pr__res_generic_po w=4 l=1
+XCs1 sdec vss sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
+XCs2 sdec vss sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
+
+* DC blocks, 10 pF
+XCbp dp ba sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
+XCbn dn bb sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
+
+* lattice balun, 270 ohm differential to 50 ohm, ground side on the antenna return
+XLa ba bj coil l=8.214n
+XCb bb bj sky130_fd_pr__cap_mim_m3_1 w=15.94 l=15.94
+XCa ba ant_rtn sky130_fd_pr__cap_mim_m3_1 w=15.71 l=15.71
+XLb bb ant_rtn coil l=8.457n
+
+* series capacitor, 2.27 pF, cancels the two antenna bond wires
+XCo bj ant sky130_fd_pr__cap_mim_m3_1 w=33.53 l=33.53
+
+* antenna pad bleed, about 20 kohm, gives ant a DC path through the series capacitors
+XRbleed ant ant_rtn vss sky130_fd_pr__res_high_po w=1 l=50
+
+* supply decoupling, 10 x 20 pF
+XCd1 vdd vss sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
+XCd2 vdd vss sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
+XCd3 vdd vss sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
+XCd4 vdd vss sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
+XCd5 vdd vss sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
+XCd6 vdd vss sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
+XCd7 vdd vss sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
+XCd8 vdd vss sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
+XCd9 vdd vss sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
+XCd10 vdd vss sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
+
+.ends lograd_match_out
