@@ -21,6 +21,9 @@ Rcoil_n tap gn 1
 Eprobe probe_d vss xcore.x1a.midp vss 1
 XMprobe probe_d gp vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2240 nf=560 ad=649.6 as=649.6 pd=5129 ps=5129
 
+* use Gear integration, because trapezoidal steps stalled for minutes in a mismatch sample at ff_cold
+.option method=gear
+
 .control
 set num_threads=1
 save v(gp) @m.xmprobe.msky130_fd_pr__nfet_01v8[vth]

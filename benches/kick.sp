@@ -21,6 +21,9 @@ Ikick_p 0 xpa.gp pulse(0 5m 20n 5p 5p 15p 1)
 Ikick_n 0 xpa.gn pulse(0 5m 20n 5p 5p 15p 1)
 Ikick_s 0 vss pulse(0 5m 20n 5p 5p 15p 1)
 
+* use Gear integration, because trapezoidal steps stalled for minutes in a mismatch sample at ff_cold
+.option method=gear
+
 .control
 set num_threads=1
 save v(xpa.dp) v(xpa.dn)

@@ -20,9 +20,9 @@ OFF_LEVEL = 0.05
 OVERDRIVE_MV = (22.0, 46.0)
 
 
-def event(time, gate, threshold, name, start, stop):
+def event(time, gate, threshold, name, start, stop, origin):
     """Check one event and return its settling time in us"""
-    settle = settling_time(time, gate, start, stop, BAND, HOLD, MINIMUM_STEP)
+    settle = settling_time(time, gate, start, stop, BAND, HOLD, MINIMUM_STEP, origin)
     final = np.interp(stop, time, gate)
     overdrive_mv = 1e3 * (final - np.interp(stop, time, threshold))
     print(f"startup: {name} settles in {settle*1e6:.3f} us at {final:.4f} V, overdrive {overdrive_mv:.1f} mV")
@@ -35,10 +35,10 @@ def main():
     time, gate = read_trace(folder / "startup.dat", column=1)
     _, threshold = read_trace(folder / "startup.dat", column=3)
     try:
-        power_up = event(time, gate, threshold, "power-up", RAMP_END, SLEEP)
+        power_up = event(time, gate, threshold, "power-up", RAMP_END, SLEEP, 0.0)
         check_off(time, gate, WAKE - 1e-6, WAKE, OFF_LEVEL)
         print(f"startup: bias off before wake-up (below {OFF_LEVEL*1e3:.0f} mV)")
-        wake_up = event(time, gate, threshold, "wake-up", WAKE, time[-1])
+        wake_up = event(time, gate, threshold, "wake-up", WAKE, time[-1], WAKE)
     except SettlingError as error:
         sys.exit(f"startup: no figure, {error}")
     print(f"settle_us = {power_up:.4f}")

@@ -26,6 +26,9 @@ Xantenna ant ant_rtn board_antenna
 Eprobe probe_d vss xpa.xcore.x1a.midp vss 1
 XMprobe probe_d xpa.gp vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2240 nf=560 ad=649.6 as=649.6 pd=5129 ps=5129
 
+* use Gear integration, because trapezoidal steps stalled for minutes in a mismatch sample at ff_cold
+.option method=gear
+
 .control
 set num_threads=1
 save v(xpa.gp) v(vss) @m.xmprobe.msky130_fd_pr__nfet_01v8[vth]

@@ -3,9 +3,18 @@
 
 .subckt lograd_match_out dp dn ant ant_rtn vdd vss
 
-* drain chokes, 9.3 nH, tune 0.39 pF of drain capacitance a side
-XLcp dp sup coil l=9.3n
-XLcn dn sup coil l=9.3n
+* drain chokes, 7.0 nH, tune 0.39 pF of drain capacitance and the damper's 0.155 pF a side
+XLcp dp sup coil l=7.0n
+XLcn dn sup coil l=7.0n
+
+* common-mode damper at the drains. The midpoint is a virtual ground for the differential
+* mode, which sees only the capacitors, and the drains' common mode, which the balun passes
+* above the carrier, returns on the die through 150 ohm instead of through the board.
+* 0.155 pF a side, larger values cost choke loss (about 0.1 dB of output loss per 0.1 pF)
+XCmp dp dmid sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
+XCmn dn dmid sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
+* 150 ohm, about twice the pair's common-mode reactance at 6 GHz, damps rather than shorts
+XRm dmid vss sky130_fd_pr__res_generic_po w=2 l=6
 
 * supply feed of the chokes' shared node
 XLf vdd sup coil l=1.5n

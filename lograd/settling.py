@@ -30,11 +30,12 @@ def read_trace(path, column=1):
     return time, value
 
 
-def settling_time(time, value, start, stop, tolerance, hold, minimum_step):
+def settling_time(time, value, start, stop, tolerance, hold, minimum_step, origin=None):
     """Time from start until the trace stays within tolerance of its value at stop
 
-    The trace must move by at least minimum_step between start and stop, and must
-    then stay inside the band for at least hold before stop.
+    The trace must move by at least minimum_step between origin (start unless
+    given) and stop, and must then stay inside the band for at least hold
+    before stop.
     """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
@@ -45,8 +46,10 @@ def settling_time(time, value, start, stop, tolerance, hold, minimum_step):
     final = window_value[-1]
 
     # reject a bias that never started
-    step = np.max(np.abs(window_value - final))
-    initial_step = abs(np.interp(start, time, value) - final)
+    origin = start if origin is None else origin
+    moving = (time >= origin) & (time <= stop)
+    step = np.max(np.abs(value[moving] - final))
+    initial_step = abs(np.interp(origin, time, value) - final)
     if max(step, initial_step) < minimum_step:
         raise SettlingError(f"trace moved by {max(step, initial_step):.3g}, less than {minimum_step:g}")
 

@@ -91,3 +91,13 @@ def test_reads_wrdata_columns(tmp_path):
     time, value = read_trace(path, column=3)
     assert list(value) == [1.0, 2.0]
     print("wrdata columns: read")
+
+
+def test_rise_during_ramp_counts_from_origin():
+    time, value = exponential()
+    start = 3e-6
+    with pytest.raises(SettlingError):
+        settling_time(time, value, start, time[-1], BAND, 2e-6, 0.2)
+    got = settling_time(time, value, start, time[-1], BAND, 2e-6, 0.2, origin=0.0)
+    print(f"from the ramp end: {got*1e6:.3f} us")
+    assert got == pytest.approx(TAU * math.log(0.5 / BAND) - start, rel=0.01)
