@@ -1,6 +1,7 @@
 * Lograd replica overdrive
 .include ../cells/lograd_core.spice
 .include ../cells/lograd_bias.spice
+.include ../cells/lograd_match_in.spice
 .include board.spice
 
 * supply and enable
@@ -12,10 +13,10 @@ Ren en_drive en 1k
 Xbias en rep_g rep_d vbias vdd vss lograd_bias
 Xcore gp gn vdd vdd vdd vdd vdd rep_g rep_d vdd vss lograd_core
 
-* centre tap of the input match: its poly resistor, then the coil halves
-XRtap vbias tap vss sky130_fd_pr__res_high_po w=1 l=5
-Rcoil_p tap gp 1
-Rcoil_n tap gn 1
+* input match with the source halves at rest, so vbias carries its real load
+Xmatch rf_p rf_n gp gn vbias vss lograd_match_in
+Rsource_p rf_p 0 25
+Rsource_n rf_n 0 25
 
 * threshold probe: ten times one side's gate area, at the power devices' gate and drain
 Eprobe probe_d vss xcore.x1a.midp vss 1

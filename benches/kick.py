@@ -1,22 +1,27 @@
 #!/usr/bin/env python3
 """Common-mode ring-down after an in-phase kick"""
+import argparse
 import os
 import sys
 from pathlib import Path
 
 from lograd import measure
 
-KICK_S = 20e-9
-CODES = range(8)
-
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--prefix", default="kick_", help="trace files are PREFIX<code>")
+    parser.add_argument("--kick", type=float, default=20e-9, help="time of the kick in seconds")
+    parser.add_argument("--codes", default="01234567", help="codes run, as digits")
+    parser.add_argument("--figure", default="ring_ns")
+    options = parser.parse_args()
+
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
-    for code in CODES:
-        trace = measure.read_columns(run / f"kick_{code}", ["vcommon"])
-        ring = measure.ring_time(trace["time"], trace["vcommon"], KICK_S)
+    for code in (int(digit) for digit in options.codes):
+        trace = measure.read_columns(run / f"{options.prefix}{code}", ["response"])
+        ring = measure.ring_time(trace["time"], trace["response"], options.kick)
         print(f"kick: code {code:03b} rings down to 1 % in {ring * 1e9:.2f} ns")
-        print(f"ring_ns = {ring * 1e9:.3f}")
+        print(f"{options.figure} = {ring * 1e9:.3f}")
 
 
 if __name__ == "__main__":

@@ -38,8 +38,8 @@ foreach code 0 1 2 3 4 5 6 7
   alter vcode1 dc = $&level1
   alter vcode2 dc = $&level2
   tran 20p 340n 0 20p
-  let vcommon = (v(xpa.dp) + v(xpa.dn)) / 2
-  wrdata kick_$code vcommon
+  let response = (v(xpa.dp) + v(xpa.dn)) / 2
+  wrdata kick_$code response
   destroy all
 end
 .endc

@@ -1,6 +1,7 @@
 * Lograd bias loop gain
 .include ../cells/lograd_core.spice
 .include ../cells/lograd_bias.spice
+.include ../cells/lograd_match_in.spice
 .include board.spice
 
 * supply and enable, straight from the source because the open loop swings the units' current
@@ -14,10 +15,10 @@ Ren en_drive en 1k
 Xbias en gate_amp rep_d vbias vdd vss lograd_bias
 Xcore gp gn vdd vdd vdd vdd vdd gate_rep rep_d vdd vss lograd_core
 
-* centre tap of the input match: its poly resistor, then the coil halves
-XRtap vbias tap vss sky130_fd_pr__res_high_po w=1 l=5
-Rcoil_p tap gp 1
-Rcoil_n tap gn 1
+* input match with the source halves at rest, so vbias carries its real load
+Xmatch rf_p rf_n gp gn vbias vss lograd_match_in
+Rsource_p rf_p 0 25
+Rsource_n rf_n 0 25
 
 * loop break, closed at DC and open at every analysis frequency
 Lbreak gate_amp gate_rep 1e12

@@ -42,7 +42,7 @@ XMldo rep_g ota_d vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=8 nf=2 ad=2.32 as=2.32 p
 XCcomp rep_g rep_d sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * output filter
-XRfilt rep_g vbias vss sky130_fd_pr__res_high_po w=0.35 l=4
+XRfilt rep_g vbias vss sky130_fd_pr__res_high_po w=0.35 l=1
 XCfilt vbias vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * disable pull-downs

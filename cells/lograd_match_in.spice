@@ -16,7 +16,7 @@ XLp gp ctap coil l=3.8n
 XLn gn ctap coil l=3.8n
 
 * gate bias into the centre tap, 2 kohm keeps the bias filter off the common mode
-XRb vbias ctap vss sky130_fd_pr__res_high_po w=1 l=5
+XRb vbias ctap vss sky130_fd_pr__res_high_po w=1 l=1.25
 
 * common-mode trap at the centre tap. 0.59 pF resonates with the coils' 1.9 nH of common-mode
 * inductance near 4.8 GHz and shorts the gates' common mode to vss from 4 to 6 GHz, where the

@@ -2,5 +2,160 @@ Design failures
 ===============
 
 Each note gives what failed, its cause and the fix. Figures come from the
-schematic unless a note says otherwise.
+schematic, from ``signoff sim`` runs of the named bench and corner unless a
+note says otherwise.
 
+Bias and reference
+------------------
+
+Replica overdrive misses at three of the four corners
+   The bias bench gives 39.7 mV at tt but -4.2 mV at ss_cold, 60.2 mV at
+   ss_hot and 3.5 mV at ff_cold, against 22 to 46 mV. A reference of fixed
+   inversion level holds the replica's current density, but the current
+   density that gives 34 mV above the kit model's threshold is not a fixed
+   inversion level. It is 8.4 uA/um at tt and 27 C, 11.3 at tt and -40 C,
+   6.6 at tt and 85 C, 7.8 at ss and -40 C, 4.5 at ss and 85 C and 20.7 at
+   ff and -40 C (plain ngspice runs of the replica alone). The ff model moves
+   the current curve by about 86 mV against ss while its reported threshold
+   moves by only 39 mV, and with gm/ID near 14.5 a 10 % current error moves
+   the overdrive by about 7 mV. Three attempts were recorded:
+
+   1. Beta multiplier of nfet_01v8 with a triode nfet of L = 4 um in place of
+      the resistor (the committed first cut): the figures above.
+   2. The same with the triode gate driven from vdd or from a diode stack, an
+      Oguey-type reference and an on-current reference, with ideal mirrors:
+      spreads of 23 to 75 mV over the four corners against a 24 mV window.
+   3. The reference diode run at the replica's own current density: 40, 50,
+      66 and 43 mV at tt, ss_cold, ss_hot and ff_cold, a spread of 27 mV,
+      at about 1.8 mA a branch under the 30 um2 rule.
+
+   Not fixed. The rows stay on ``signoff/pending``. A fix needs a reference
+   with a strong negative temperature coefficient and a process term that the
+   nfet's own curve lacks, or a threshold extractor that sets the gate a
+   fixed voltage above an extracted threshold.
+
+Reference stuck in its start-up state
+   The second reference device's drain was left off the mirror diode, so the
+   loop never closed. It was connected.
+
+Reference current capped near 0.15 mA
+   A 60 um2 pfet mirror ran out of headroom with the pfet threshold near 1 V.
+   The mirror devices were made 200 um2.
+
+No room for a PMOS-input amplifier
+   With the pfet threshold near 1 V, a PMOS pair cannot sense rep_d at half
+   of vdd. The amplifier uses an NMOS pair and rep_d is held at 0.6 of vdd.
+
+Loop gain with positive feedback at DC
+   With the loop broken at the replica gate, the amplifier's open-loop swing
+   drove the units' current through the bond wires' resistance, which closed
+   a second loop through vdd and vss. The loop bench feeds the supply
+   directly.
+
+Phase margin printed as 417 degrees
+   The phase was unwrapped. It is wrapped into (-360, 0] before the margin is
+   taken.
+
+Slow recovery after a common-mode kick
+   The kick bench gave 218.7 ns to 1 % at code 111 at tt, against 150 ns.
+   The trace did not ring; the kick's charge on the gates drained back through
+   the 2 kohm centre-tap resistor and the 40 kohm and 3.2 pF bias filter, a
+   time constant near 130 ns. The filter resistor was cut to about 1 kohm and
+   the centre-tap resistor to 500 ohm, and the ring-down became 29.1 ns.
+
+Start-up figure refused a fast start
+   The start-up post script asked the bias to move by 0.2 V after the end of
+   the supply ramp, to reject a bias that never started. Once the filter was
+   faster the bias was mostly up before the ramp ended and the bench gave no
+   figure. The movement is now counted from power-on, and the settling time
+   still from the end of the ramp.
+
+Transient stalled in a mismatch sample
+   Sample 5 of the bias bench at ff_cold ran for more than seven minutes under
+   sign-off, where it takes under a second in plain ngspice. It stalls only
+   with trapezoidal integration together with the ``ng_nomodcheck`` setting
+   that sign-off uses. The bias, start-up and kick benches use Gear
+   integration.
+
+Core and switch
+---------------
+
+Results depended on a simulator setting
+   Trials in plain ngspice gave a threshold 11 mV higher, 40 % more current
+   and a pole 1.5 GHz higher than ``signoff sim`` on the same deck, because
+   sign-off runs ngspice with ``set ngbehavior=hsa``. Design runs now use the
+   same setting. It is also why the first core drew 3.8 mA instead of the
+   5.8 mA expected, and the common-source devices were widened from 32 to
+   48 um a unit.
+
+Junction perimeters too small
+   The first cut's perimeters were smaller than the gate width, which the
+   kit's perimeter convention reads as no sidewall capacitance. They were
+   recomputed from a strip layout.
+
+Very wide devices fail to load
+   A device of w = 1280 um or more in one finger gives "could not find a
+   valid modelname". Wide devices use nf.
+
+Common-source drain pole at ss_hot
+   The unit bench gives 4.63 GHz at ss_hot against 6.1 GHz. At 34 mV the
+   units carry only 0.21 mA a side there, and the cascode cannot be both fast
+   at that current and strong enough for the peak: a 60 um cascode reaches
+   5.15 GHz but its knee current drops to 16 mA a side, and a deep n-well
+   cascode with its body on its source gained nothing in a trial. Not fixed,
+   and listed.
+
+Matches
+-------
+
+Output match lost its chokes
+   An output optimisation that weighed only loss dropped the chokes and
+   unbalanced the balun. The lattice arms are now held at wL = 1/wC, the
+   chokes are kept and the drain load is held near 280 ohm.
+
+Core changed under the matches
+   The core's gate capacitance went from 0.37 to 0.55 pF a side and its drain
+   capacitance from 0.60 to 0.39 pF when the units were resized, and S11 fell
+   to -2.7 dB. Both matches were retuned to the measured values.
+
+Common-mode mu below 1
+   sparam gave cm_mu_min 0.776 at tt with six codes below 1. The lattice
+   balun passes common mode above 2.44 GHz through its capacitors, the current
+   returns through the board and the 0.5 nH vss bond wire, and the bounce on
+   the die's vss couples back into the input. A drain damper alone (0.2 to
+   1 pF with 10 to 100 ohm) reached 0.95 at a loss of 1.59 dB, a large
+   capacitor with a resistor at the input centre tap reached 0.86 because the
+   coils hide the resistor above 4 GHz, and a local return from ant_rtn to vss
+   made it worse. The fix is a series trap at the input centre tap (0.59 pF
+   and 6.1 ohm, resonant with the coils' 1.9 nH of common-mode inductance near
+   4.8 GHz) and a small damper at the drains (2 x 0.155 pF to a 149 ohm
+   resistor), with the chokes retuned from 9.3 to 7.0 nH. cm_mu_min is now
+   1.08 at worst at tt.
+
+Singular matrix at the antenna pad
+   ant sat between the output's series capacitor and the antenna's resonator
+   with no DC path, so the operating point needed gmin stepping and the
+   compression run started from a wrong state (3.6 A of supply current at
+   time zero). A 20 kohm poly bleed from ant to ant_rtn was added.
+
+Measurement code
+----------------
+
+Drive steps one step late
+   The compression bench's level source compared ``floor(time/dwell) - 3``
+   with whole numbers, and the floating-point result fell just below them, so
+   every level came one step late. The comparisons use half-integers.
+
+Supply current read as a voltage
+   ``v.xsupply.vsupply#branch`` in a ``let`` line lost everything after ``#``,
+   and the compression post script read 3.6 V as the supply current. The deck
+   uses ``i(v.xsupply.vsupply)``.
+
+Drive steps judged too coarse
+   The check of 0.25 dB steps compared measured levels with no tolerance, and
+   a step of 0.2500003 dB failed it. Measured levels are allowed 0.01 dB.
+
+scikit-rf read the port impedances per frequency
+   With as many frequency points as ports, scikit-rf took z0 = [25, 25, 50] as
+   one value for each frequency. A test caught it, and z0 is now given for
+   every frequency.
