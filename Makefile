@@ -4,9 +4,9 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/lograd.toml
-BENCHES := transmit sparam compression bias loop startup kick match_loss unit
+BENCHES := transmit sparam compression bias loop startup kick kick_drive match_loss unit switch
 
-.PHONY: all venv gmid test benches table check signoff pending clean
+.PHONY: all venv gmid test benches table plots check signoff pending clean
 
 all: table
 
@@ -35,6 +35,10 @@ benches: venv
 
 table: benches
 	$(PYTHON) scripts/table.py $(BENCHES)
+
+# datasheet plots from the typical-corner runs of make benches
+plots: venv
+	$(PYTHON) scripts/plots.py
 
 signoff: venv
 	signoff run $(CONFIG)

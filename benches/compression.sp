@@ -6,8 +6,8 @@ Lograd compression, code 111, stepped drive at 2.44 GHz
 * every step holds 12 cycles, the first level 4 steps so the match settles
 .param freq=2.44e9
 .param dwell={12/freq}
-.param lead=3
-Bstep step 0 v = floor(time/{dwell}) - {lead}
+.param settle_steps=3
+Bstep step 0 v = floor(time/{dwell}) - {settle_steps}
 Blevel level 0 v = v(step) < 0.5 ? -35 : v(step) < 1.5 ? -30 : v(step) < 2.5 ? -25 : v(step) < 3.5 ? -22 : -20 + 0.25*(v(step) - 4)
 Benv env 0 v = 0.01*pow(10, (v(level) + 30)/20)
 

@@ -19,8 +19,8 @@ def main():
     time = trace["time"]
 
     # refuse a run whose bias never started
-    vbias = float(trace["vbias"][-1])
-    print(f"transmit: vbias {vbias:.4f} V at the end of the run")
+    vbias = measure.mean_over(time, trace["vbias"], time[-1] - CYCLES / FREQ, time[-1])
+    print(f"transmit: mean vbias {vbias:.4f} V over the last {CYCLES} cycles")
     if vbias < BIAS_ON_V:
         raise measure.MeasureError(f"the bias is off (vbias {vbias:.3f} V), so the gain means nothing")
 

@@ -37,8 +37,9 @@ XLb bb ant_rtn coil l=8.457n
 * series capacitor, 2.27 pF, cancels the two antenna bond wires
 XCo bj ant sky130_fd_pr__cap_mim_m3_1 w=33.53 l=33.53
 
-* antenna pad bleed, about 20 kohm, gives ant a DC path through the series capacitors
+* bleeds, about 20 kohm each, give the antenna pad and the balun's floating arm a DC path
 XRbleed ant ant_rtn vss sky130_fd_pr__res_high_po w=1 l=50
+XRbleed_balun bj ant_rtn vss sky130_fd_pr__res_high_po w=1 l=50
 
 * supply decoupling, 10 x 20 pF
 XCd1 vdd vss sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85

@@ -41,7 +41,8 @@ a part that is not built yet and is listed in ``signoff/pending``.
        its own pad (``ant_rtn``).
      - sparam at every code and corner (rows ``stability`` and
        ``common_mode_stability``). kick at every code and corner (row
-       ``kick``). transmit prints its largest non-harmonic line (row ``spur``).
+       ``kick``, 75 ns). transmit prints its largest non-harmonic line (row
+       ``spur``).
    * - R3
      - high
      - A model fitted to small-signal gain and deeply saturated points cannot
@@ -104,17 +105,22 @@ a part that is not built yet and is listed in ``signoff/pending``.
    * - R10
      - high
      - Common-mode stability was checked only without drive. A ring-down limit
-       of 150 ns allows about 96 % of the common-mode loss to be cancelled,
-       and the drive to P1dB raises the mean transconductance by far more than
-       the 4 % that would then start an oscillation.
-     - Non-harmonic lines are limited at the antenna and in the drains' common
-       mode.
-     - Rows ``spur`` and ``drain_common_mode_spur`` of the transmit bench.
+       of 150 ns allows about 96 % of the common-mode loss to be cancelled by
+       feedback, and the drive to P1dB raises the mean transconductance by far
+       more than the 4 % that would then start an oscillation, while the
+       compression bench reads only the fundamental.
+     - The common mode is kicked again under a drive of -5 dBm (near the
+       typical input P1dB) at every active code, with the 150 ns limit, and the
+       quiescent limit is halved to 75 ns. Non-harmonic lines are limited at
+       the antenna and in the drains' common mode.
+     - kick_drive at every active code and corner (row ``kick_drive``), kick
+       (row ``kick``), transmit (rows ``spur`` and ``drain_common_mode_spur``).
    * - R11
      - high
      - Matched-resistor ratios times a PTAT current still rest on an absolute
        resistance, so a resistor 15 % low moves the overdrive by about 10 mV.
        The locked corners pair slow devices with high resistors, which hides it.
-     - The PTAT option is dropped. The reference is a specific-current
-       reference of MOS devices only.
-     - bias at the opposite resistor corners, as rows of the configuration.
+     - The PTAT option is dropped. The reference is built of MOS devices only,
+       with a triode nfet in place of a resistor.
+     - bias at ss with low passives and at ff with high passives, at -40 and
+       85 C, and at ff, 85 C and 1.62 V, as the row ``overdrive_crossing``.

@@ -25,7 +25,49 @@ Lograd is a 2.4 GHz transmit power amplifier for the last stage of an IEEE 802.1
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic at the typical corner (tt, 1.8 V, 27 C), from the run `signoff sim signoff/lograd.toml BENCH --corner tt` of the bench named in the last column, which is what `make` runs. No layout is drawn yet, and the Python model is not built yet.
+
+| Figure | Specification | tt, schematic | Bench |
+|---|---|---|---|
+| Output P1dB, code 111 | at least 5 dBm | 10.22 dBm | compression |
+| PAE at P1dB, code 111 | at least 15 %, stretch 25 % | 29.98 % | compression |
+| DC power at P1dB, code 111 | at most 36 mW | 34.01 mW | compression |
+| Gain expansion, code 111 | at most 1.5 dB (project) | 0.08 dB | compression |
+| Transmit gain, code 111, -20 dBm | at least 10 dB | 16.15 dB | transmit |
+| Largest non-harmonic line at the antenna | at most -40 dBc (project) | -83.2 dBc | transmit |
+| Small-signal gain at 2.44 GHz, code 111 | at least 10 dB | 16.05 dB | sparam |
+| Smallest gain step, 001 to 111 | at least 0.5 dB | 1.25 dB (110 to 111) | sparam |
+| Stability factor mu, 0.5 to 6 GHz, every code | above 1 | 1.149 | sparam |
+| Common-mode mu, 0.5 to 6 GHz, every code | above 1 (project) | 1.085 | sparam |
+| S11 at 2.44 GHz, code 111 | stretch, at most -10 dB | -12.31 dB | sparam |
+| Replica gate overdrive | 22 to 46 mV | 39.7 mV | bias |
+| Replica gate overdrive, 30 mismatch samples | 22 to 46 mV | 33.5 to 44.8 mV | bias |
+| Bias loop phase margin | at least 60 deg | 64.2 deg | loop |
+| Bias settling after power-up and wake-up | at most 10 us | 0.13 and 0.31 us | startup |
+| Common-mode ring-down to 1 %, no drive, every code | at most 75 ns (project) | 29.2 ns | kick |
+| Common-mode ring-down to 1 %, -5 dBm drive, every active code | at most 150 ns (project) | 51.0 ns | kick_drive |
+| Output match loss, Q = 10 coils | at most 1.6 dB (project) | 1.30 dB | match_loss |
+| Delay of en after a held 000 | 0.7 to 4 us (project) | 1.03 us | switch |
+
+At the other corners the replica's overdrive is not held yet: the whole sign-off gives -4.2 mV at ss_cold, 60.3 mV at ss_hot and 3.6 mV at ff_cold (schematic), and the gain expansion at ss_cold follows from it. These rows, with the others not met yet and the parts not built yet, are listed with their figures in `signoff/pending`, which CI prints.
+
+![Gain, output power and PAE of code 111 against drive](doc/compression_tt.png)
+
+![Gain of every code against frequency](doc/gain_codes_tt.png)
+
+The two plots are made by `make plots` (`scripts/plots.py`) from the typical-corner runs of `make`.
+
+## Departures from the published design
+
+| Choice | Published design | Lograd | Why |
+|---|---|---|---|
+| Supply | 1 V | 1.8 V (1.62 to 1.98 V) | The kit's core supply. The cascodes are g5v0d10v5 devices, so each drain can swing near twice the supply. |
+| Power control | Switch devices in the power path | The segments' cascode gates are switched, and every common-source gate stays on the input | The input capacitance and the input match change little with the code. |
+| Bias | A diode fed through a resistor | A replica stack regulated by an amplifier, fed from a reference of MOS devices only | A reference of the form V/R moves with the poly resistors by about 14 %, independently of the transistors. |
+| Networks | Board parts and the kit's spiral models | Lumped coils with a Q of 10 on chip, kit capacitors and resistors | The whole amplifier is one block for the radio's designers. |
+| Output return | Shared ground | The antenna returns on its own pad (`ant_rtn`) | The output current stays out of the vss bond wire. |
+| Common mode | Not treated | A series trap at the input coil's centre tap and a resistive damper between the drains | The stage has no tail and the lattice balun is nearly open to the common mode, so the common mode has the full gain of the stage. |
+| Bias current | Not given | More than 1 mA, most of it in the replica | The replica is 25 um2 for matching. The unit bench gives 0.39 mA for 48 um at 34 mV of overdrive at tt (schematic), so the 168 um replica alone carries about 1.4 mA. |
 
 ## Using it
 
