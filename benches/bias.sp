@@ -18,9 +18,11 @@ Xmatch rf_p rf_n gp gn vbias vss lograd_match_in
 Rsource_p rf_p 0 25
 Rsource_n rf_n 0 25
 
-* threshold probe: ten times one side's gate area, at the power devices' gate and drain
+* threshold probe: ten times one side's gate area, at the power devices' gate and drain,
+* both copied through buffers so that the probe loads nothing
 Eprobe probe_d vss xcore.x1a.midp vss 1
-XMprobe probe_d gp vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2240 nf=560 ad=649.6 as=649.6 pd=5129 ps=5129
+Eprobe_gate probe_g vss gp vss 1
+XMprobe probe_d probe_g vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3360 nf=840 ad=974.4 as=974.4 pd=7694 ps=7694
 
 * use Gear integration, because trapezoidal steps stalled for minutes in a mismatch sample at ff_cold
 .option method=gear

@@ -159,3 +159,11 @@ scikit-rf read the port impedances per frequency
    With as many frequency points as ports, scikit-rf took z0 = [25, 25, 50] as
    one value for each frequency. A test caught it, and z0 is now given for
    every frequency.
+
+Threshold probe too small, and loading the gate
+   The probe device of the bias and start-up benches was sized for the first
+   32 um units, so after the units grew to 48 um it held 6.7 times one side's
+   gate area instead of ten. Its gate also sat on the amplifier's gate node,
+   where 3360 um of gate slowed the start-up bench's settling (0.31 us against
+   0.23 us at wake-up). The probe is now 3360 um and sees the gate and drain
+   voltages through buffers.

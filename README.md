@@ -43,7 +43,7 @@ Every figure below comes from the schematic at the typical corner (tt, 1.8 V, 27
 | Replica gate overdrive | 22 to 46 mV | 39.7 mV | bias |
 | Replica gate overdrive, 30 mismatch samples | 22 to 46 mV | 33.5 to 44.8 mV | bias |
 | Bias loop phase margin | at least 60 deg | 64.2 deg | loop |
-| Bias settling after power-up and wake-up | at most 10 us | 0.13 and 0.31 us | startup |
+| Bias settling after power-up and wake-up | at most 10 us | 0.05 and 0.23 us | startup |
 | Common-mode ring-down to 1 %, no drive, every code | at most 75 ns (project) | 29.2 ns | kick |
 | Common-mode ring-down to 1 %, -5 dBm drive, every active code | at most 150 ns (project) | 51.0 ns | kick_drive |
 | Output match loss, Q = 10 coils | at most 1.6 dB (project) | 1.30 dB | match_loss |
