@@ -94,14 +94,17 @@ a part that is not built yet and is listed in ``signoff/pending``.
      - A specific-current reference of nfet_01v8 devices with no resistor in
        its current.
      - bias at every corner, and at the crossings of each process with the
-       opposite passive corner.
+       opposite passive corner (row ``overdrive_crossing``). The other blocks'
+       shortest benches at the crossings are not run yet and are listed.
    * - R9
      - medium
      - The mismatch budget counted only the replica, so 3 sigma of the
        overdrive reached about 6 to 6.6 mV against 4 mV.
      - Replica of at least 25 um2, mirror and reference devices of at least
        30 um2, probe device of ten times one side's gate area.
-     - Row ``overdrive_mismatch`` (30 samples at every corner).
+     - Row ``overdrive_mismatch`` (30 samples at every corner). The
+       300-sample run at ss_cold and ff_cold outside CI is not run yet and is
+       listed.
    * - R10
      - high
      - Common-mode stability was checked only without drive. A ring-down limit
