@@ -57,6 +57,18 @@ At the other corners the replica's overdrive is not held yet: the whole sign-off
 
 The two plots are made by `make plots` (`scripts/plots.py`) from the typical-corner runs of `make`.
 
+## Bench environment
+
+Every bench places the amplifier in the same package and board, described in `benches/board.spice`. You should keep the package at least this good when you place Lograd, because the common-mode stability rests on it.
+
+| Element | Model |
+|---|---|
+| Source | Two 25 Ω halves in antiphase, referenced to the board ground, with the tone's envelope ramped in |
+| vdd | One bond wire, 1 nH and 0.1 Ω, from an ideal 1.8 V board supply |
+| vss | Two bond wires in parallel, 0.5 nH and 0.1 Ω |
+| Antenna | 50 Ω radiation resistance in a series resonator at 2.44 GHz (loaded Q of 2), reached through 1 nH bond wires on ant and on ant_rtn |
+| Code pins | 1 kΩ source resistance |
+
 ## Departures from the published design
 
 | Choice | Published design | Lograd | Why |
