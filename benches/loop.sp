@@ -27,7 +27,7 @@ Vinject inject 0 dc 0 ac 1
 
 * copy of the replica gate so the amplifier keeps its load while the loop is open
 Eload load_d vss xcore.rep_mid vss 1
-XMload load_d gate_amp vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=168 nf=42 ad=48.7 as=48.7 pd=28.4 ps=28.4
+XMload load_d gate_amp vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=168 nf=42 ad=24.36 as=25.52 pd=180.2 ps=188.8
 
 .control
 set num_threads=1

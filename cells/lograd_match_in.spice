@@ -15,7 +15,8 @@ XRn in gn sky130_fd_pr__res_generic_po w=4 l=1
 XLp gp ctap coil l=3.8n
 XLn gn ctap coil l=3.8n
 
-* gate bias into the centre tap, 2 kohm keeps the bias filter off the common mode
+* gate bias into the centre tap, about 500 ohm, so the gates' common mode recovers from a kick
+* within tens of ns through the bias filter while the trap below takes the RF common mode
 XRb vbias ctap vss sky130_fd_pr__res_high_po w=1 l=1.25
 
 * common-mode trap at the centre tap. 0.59 pF resonates with the coils' 1.9 nH of common-mode
