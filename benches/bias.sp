@@ -9,8 +9,9 @@ Xsupply vdd vss board_supply
 Ven en_drive 0 pwl(0 0 100n 0 101n {vdd})
 Ren en_drive en 1k
 
-* bias and core, cascode gates and drains at vdd
-Xbias en rep_g rep_d vbias vdd vss lograd_bias
+* bias and core, cascode gates and drains at vdd, the bias fed through a meter
+Vmeter vdd vdd_bias 0
+Xbias en rep_g rep_d vbias vdd_bias vss lograd_bias
 Xcore gp gn vdd vdd vdd vdd vdd rep_g rep_d vdd vss lograd_core
 
 * input match with the source halves at rest, so vbias carries its real load
@@ -29,11 +30,17 @@ XMprobe probe_d probe_g vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3360 nf=840 ad=
 
 .control
 set num_threads=1
-save v(gp) @m.xmprobe.msky130_fd_pr__nfet_01v8[vth]
+save v(gp) v(rep_d) v(vss) i(vmeter) @m.xmprobe.msky130_fd_pr__nfet_01v8[vth]
 tran 10n 15u
 let last = length(time) - 1
 let vth = @m.xmprobe.msky130_fd_pr__nfet_01v8[vth]
 let vov_mv = 1000*(v(gp)[last] - vth[last])
 echo "vov_mv = $&vov_mv"
+
+* current of the bias block with its replica, and the replica's drain
+let ibias_ma = 1000*i(vmeter)[last]
+let rep_d_v = v(rep_d)[last] - v(vss)[last]
+echo "ibias_ma = $&ibias_ma"
+echo "rep_d_v = $&rep_d_v"
 .endc
 .end
