@@ -6,8 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from lograd import sparams  # noqa: E402
+from lograd import sparams
 
 F0 = 2.44e9
 

@@ -23,10 +23,5 @@ XMrep rep_mid rep_g vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=168 nf=42 ad=24.36 
 * so its source sits at the units' common-source drain voltage
 XMrepc rep_d vdd rep_mid vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=280 nf=28 ad=67.5 as=63 pd=313.5 ps=292.6
 
-* estimated wire loads, removed once the core is drawn
-Cwire_gp gp vss 60f
-Cwire_gn gn vss 60f
-Cwire_dp dp vss 80f
-Cwire_dn dn vss 80f
 
 .ends lograd_core
