@@ -12,7 +12,6 @@ GRID = 0.005
 # kit layers (GDS layer, datatype)
 DIFF = (65, 20)
 TAP = (65, 44)
-NWELL = (64, 20)
 POLY = (66, 20)
 LICON = (66, 44)
 NPC = (95, 20)
@@ -50,7 +49,6 @@ UNIT_CS_FINGERS = 12
 UNIT_HV_FINGERS = 8
 REPLICA_CS_FINGERS = 42
 REPLICA_HV_FINGERS = 28
-SEGMENT_NAMES = {1: "1a", 2: "2", 4: "4"}
 
 
 def snap(value):
@@ -105,9 +103,9 @@ def strips(fingers, length, drain, source, drain_first):
 
 
 class Row:
-    """One island of fingers in a row: its strips, gates and the net of each strip"""
+    """One island of fingers in a row, with a dummy finger at each end"""
 
-    def __init__(self, x, fingers, length, drain, source, drain_first, dummy_net):
+    def __init__(self, x, fingers, length, drain, source, drain_first):
         # a dummy finger at each end, both its strips on the net of the island's end strip
         self.length = length
         inner_x, inner_w, inner_g, inner_span = strips(fingers, length, drain, source, drain_first)
@@ -119,8 +117,6 @@ class Row:
             [x + end + length + inner_span]
         self.right = x + 2 * (end + length) + inner_span
         self.left = x
-        self.drain_first = drain_first
-        self.dummy_net = dummy_net
 
     def centre(self, index):
         return self.strip_x[index] + self.strip_w[index] / 2
@@ -129,7 +125,7 @@ class Row:
         return self.gate_x[1:-1]
 
 
-def draw(faults=()):
+def draw():
     top = Drawing("lograd_core")
     rect = top.rect
 
@@ -163,31 +159,24 @@ def draw(faults=()):
     margin = ring + 2.0
     gap = 2.4
 
-    def island_pair(x, cs_fingers, hv_fingers, drain_net, dummy_cs, dummy_hv):
+    def island_pair(x, cs_fingers, hv_fingers):
         # align the first unit boundary of both rows: the cs row starts on a source strip,
         # the hv row on a drain strip, and each boundary lies at the centre of that strip
-        cs = Row(x, cs_fingers, CS_L, CS_DRAIN, CS_SOURCE, False, dummy_cs)
+        cs = Row(x, cs_fingers, CS_L, CS_DRAIN, CS_SOURCE, False)
         boundary = cs.centre(1)
         hv_x = boundary - (HV_DRAIN + HV_L + HV_DRAIN / 2)
-        hv = Row(hv_x, hv_fingers, HV_L, HV_DRAIN, HV_SOURCE, True, dummy_hv)
+        hv = Row(hv_x, hv_fingers, HV_L, HV_DRAIN, HV_SOURCE, True)
         shift = max(0.0, x - min(cs.left, hv.left))
         if shift:
-            cs = Row(x + shift, cs_fingers, CS_L, CS_DRAIN, CS_SOURCE, False, dummy_cs)
-            hv = Row(hv_x + shift, hv_fingers, HV_L, HV_DRAIN, HV_SOURCE, True, dummy_hv)
+            cs = Row(x + shift, cs_fingers, CS_L, CS_DRAIN, CS_SOURCE, False)
+            hv = Row(hv_x + shift, hv_fingers, HV_L, HV_DRAIN, HV_SOURCE, True)
         return cs, hv, max(cs.right, hv.right)
 
-    cs_p, hv_p, right = island_pair(margin, side_cs_fingers, side_hv_fingers, "dp", "vss", "dp")
-    cs_r, hv_r, right = island_pair(right + gap, REPLICA_CS_FINGERS, REPLICA_HV_FINGERS, "rep_d", "vss", "rep_d")
-    cs_n, hv_n, right = island_pair(right + gap, side_cs_fingers, side_hv_fingers, "dn", "vss", "dn")
+    cs_p, hv_p, right = island_pair(margin, side_cs_fingers, side_hv_fingers)
+    cs_r, hv_r, right = island_pair(right + gap, REPLICA_CS_FINGERS, REPLICA_HV_FINGERS)
+    cs_n, hv_n, right = island_pair(right + gap, side_cs_fingers, side_hv_fingers)
     width = right + margin
     height = y_top_ring + ring
-
-    # unit of each strip: index of the unit in the side, from the side's own first unit
-    def unit_of_cs(strip):
-        return (strip - 1) // UNIT_CS_FINGERS
-
-    def unit_of_hv(strip):
-        return (strip - 1) // UNIT_HV_FINGERS
 
     # substrate tap ring
     for x0, y0, x1, y1 in ((0, 0, width, ring), (0, height - ring, width, height),
@@ -217,7 +206,7 @@ def draw(faults=()):
     rect(MET2, 0, y_vss, width, y_vss + vss_height)
     top.cuts(VIA1, VIA1_SIZE, VIA1_SPACE, 0.06, y_vss + 0.09, width - 0.06, y_vss + vss_height - 0.09)
 
-    def finger_array(row, y, finger_width, bar_low):
+    def finger_array(row, y, finger_width):
         """Diffusion, gates, strip contacts and the strips' met1 of one island"""
         rect(DIFF, row.left, y, row.right, y + finger_width)
         for index, x in enumerate(row.strip_x):
@@ -232,7 +221,7 @@ def draw(faults=()):
     # common-source islands: gates to the bar below, sources down to vss, drains up to midp
     gate_nets = {id(cs_p): "gp", id(cs_r): "rep_g", id(cs_n): "gn"}
     for row in islands_cs:
-        finger_array(row, y_cs, CS_W, y_gate_bar)
+        finger_array(row, y_cs, CS_W)
         gates = row.active_gates()
         for x in gates:
             rect(POLY, x, y_gate_bar, x + CS_L, y_cs + CS_W + 0.13)
@@ -275,7 +264,7 @@ def draw(faults=()):
 
     # cascode islands: gates to a bar below, per unit, sources down to midp, drains up
     for row in islands_hv:
-        finger_array(row, y_hv, HV_W, y_hv_bar)
+        finger_array(row, y_hv, HV_W)
         for index, x in enumerate(row.strip_x):
             centre = x + row.strip_w[index] / 2
             is_source = index % 2 == 0 and 0 < index < len(row.strip_x) - 1
@@ -360,7 +349,7 @@ def draw(faults=()):
         top.label(MET3, drain_nets[id(row)], middle, height - 0.2, middle - 1.0, height - 0.4,
                   middle + 1.0, height)
 
-    top.label(MET1, "vss", width / 2, ring / 2, width / 2 - 0.5, 0.05, width / 2 + 0.5, ring - 0.05)
+    top.label(MET1, "vss", 5.0, ring / 2, 4.5, 0.05, 5.5, ring - 0.05)
     return top.cell
 
 
