@@ -98,12 +98,67 @@ Very wide devices fail to load
    valid modelname". Wide devices use nf.
 
 Common-source drain pole at ss_hot
-   The unit bench gives 4.63 GHz at ss_hot against 6.1 GHz. At 34 mV the
-   units carry only 0.21 mA a side there, and the cascode cannot be both fast
-   at that current and strong enough for the peak: a 60 um cascode reaches
-   5.15 GHz but its knee current drops to 16 mA a side, and a deep n-well
-   cascode with its body on its source gained nothing in a trial. Not fixed,
-   and listed.
+   The pole is measured on the core bench, which instantiates lograd_core
+   with its drains held at vdd and the gates 34 mV above the probe's
+   threshold, so that the drawn midp is seen. It gives 7.40 GHz at tt but
+   3.97 GHz at ss_hot on the extracted core (8.61 and 4.70 GHz on the
+   schematic), against 6.1 GHz. At 34 mV the units carry only 0.21 mA a side
+   at ss_hot, where the cascode is in moderate inversion, so its pole rises
+   only as the square root of its current over its width, and the knee
+   current at ss_cold sets the width. Three attempts were recorded:
+
+   1. A 60 um cascode (unit bench, schematic): 5.15 GHz, but the knee current
+      falls to 16 mA a side against the 20 mA peak.
+   2. A deep n-well cascode with its body on its source: no gain, because
+      the body transconductance that it gives up also drives the source.
+   3. A 64 um cascode, the narrowest that keeps the knee (core and unit
+      benches, schematic): 5.12 GHz at ss_hot with 3.09 mA a unit (21.6 mA a
+      side) at the knee at ss_cold. Drawn, the midp straps and strips would
+      take it back near 4.3 GHz.
+
+   Not fixed. The drawn core keeps midp to minimum contacted strips and one
+   0.6 um strap a unit. The row stays listed with its figure.
+
+Drawn core
+----------
+
+Cascode dummies left LVS three devices over
+   The first drawing tied the gates of the cascode row's end dummies to vss
+   and both their strips to the drain. netgen drops a dummy only when every
+   terminal is on one net, so the layout held three cascode devices more
+   than the schematic. The dummies' gates are now contacted to their own
+   drain strap.
+
+Nitride cut spacing between cascode gate bars
+   Each unit's cascode gate bar had its own nitride poly cut, 0.2 um from the
+   next one, against 0.27 um in the kit's KLayout deck. Magic's rules passed
+   it. One cut now covers every gate bar of an island.
+
+Per-finger extraction too slow for the whole sign-off
+   Magic extracts the core as 362 fingers. The compression bench took 542 s
+   at tt on that netlist against 72 s on the schematic (7.5 times). The
+   benches now simulate the extraction with each device's fingers folded
+   back into one device and every capacitance kept
+   (``scripts/fold_extracted.py``), which took 89 s. The core's own
+   configuration still simulates Magic's netlist, whose bench is short.
+
+Cascode pole read through the drain swing
+   The first core bench fed the drains through the 280 ohm load, as the unit
+   bench does for one unit. With seven units on the load, the drains swing
+   2.6 V/V at tt and the cascode's own drain coupling reached midp, which
+   gave 5.6 GHz at tt and 3.0 GHz at ff_cold, figures of the load and not of
+   the pole. The core bench now holds the drains at vdd.
+
+Benches
+-------
+
+Driven kick over its time-out
+   kick_drive ran two whole amplifiers over seven codes with a 4 ps step and
+   took 17 minutes a corner on a loaded machine, against its 20-minute
+   time-out. At tt (schematic) the worst ring-down was 50.99 ns at 4 ps in
+   535 s, 50.17 ns at 8 ps in 290 s and 48.95 ns at 12 ps in 196 s, with
+   every code within 1.2 ns of the 4 ps result at 8 ps. The bench runs at
+   8 ps.
 
 Matches
 -------
@@ -167,3 +222,10 @@ Threshold probe too small, and loading the gate
    where 3360 um of gate slowed the start-up bench's settling (0.31 us against
    0.23 us at wake-up). The probe is now 3360 um and sees the gate and drain
    voltages through buffers.
+
+One-bench command failed in a fresh shell
+   ``signoff sim signoff/lograd.toml BENCH --corner tt`` ran the post scripts
+   with the first ``python3`` on PATH, which lacks the ``lograd`` package and
+   scikit-rf, so every bench with a post script failed outside ``make``. The
+   posts now run with the project's environment (``build/venv/bin/python``,
+   built by ``make``) and the project's root on PYTHONPATH.
