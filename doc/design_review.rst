@@ -3,7 +3,9 @@ Design review
 
 The plan of Lograd was reviewed before any design work by readers who had
 only the specification and the plan, and again later by a second reader of
-the same two documents. Each finding below is a failing case that was worked
+the same two documents. A third round (R12 to R18) came from runs of the
+first cut at conditions that its sign-off did not reach, and from a reader of
+the changed plan for the reference and the drawn core. Each finding below is a failing case that was worked
 through by hand. The table gives its severity, the fix that the design
 carries, and the test or run that covers it. A run marked *later* belongs to
 a part that is not built yet and is listed in ``signoff/pending``.
@@ -127,3 +129,61 @@ a part that is not built yet and is listed in ``signoff/pending``.
        with a triode nfet in place of a resistor.
      - bias at ss with low passives and at ff with high passives, at -40 and
        85 C, and at ff, 85 C and 1.62 V, as the row ``overdrive_crossing``.
+   * - R12
+     - high
+     - The overdrive moved with the supply at 129 mV/V at tt (13.4 mV at
+       1.62 V, 59.9 mV at 1.98 V), because the reference's triode device had
+       its gate at vdd. The locked corners pair 1.62 V only with ss and
+       1.98 V only with ff, so none of them showed it.
+     - A reference whose current does not follow vdd (see
+       ``doc/failures.rst``, bias and reference).
+     - Rows ``overdrive`` and ``overdrive_mismatch`` at 1.62 and 1.98 V at
+       every corner, in every CI run.
+   * - R13
+     - high
+     - kick_drive took 17 minutes a corner on a loaded machine against its
+       20-minute time-out, and an extraction with one device a finger runs
+       several times slower.
+     - kick_drive steps at 8 ps instead of 4 ps (worst ring-down 50.17 against
+       50.99 ns at tt). The benches simulate the extraction with the fingers
+       folded back, 89 s for compression at tt against 542 s per finger.
+     - ``.ci/run`` prints each bench's core-minutes at every corner
+       (``scripts/bench_minutes.py``), and the CI time of a clean clone.
+   * - R14
+     - high
+     - The mismatch spread was sigma 2.5 to 2.8 mV at tt, so 3 sigma was
+       about 8 mV against the 4 mV budget, and a reference built on a small
+       voltage difference multiplies its pair's offset.
+     - The reference's devices are sized from a sensitivity budget over every
+       device that sets the overdrive.
+     - Row ``overdrive_mismatch`` in CI, and ``make mismatch`` (300 samples
+       at ss_cold and ff_cold, recorded in the README).
+   * - R15
+     - medium
+     - The target's temperature exponent is 1.33 at ss, 1.52 at tt and 1.74
+       at ff, so one law times the process ratio is 6 mV off at ss and -40 C.
+     - Every reference candidate is judged at the nine process and
+       temperature points at both supply ends.
+     - The candidates' bias runs, recorded in ``doc/failures.rst``.
+   * - R16
+     - medium
+     - DC power at P1dB is 34.0 mW at tt against 36 mW, and the replica with
+       the reference branches draws about 2.7 mA.
+     - The bias block with its replica is held under about 2.2 mA at tt.
+     - The bias bench prints ``ibias_ma``. Row ``dc_power`` of the
+       compression bench at tt.
+   * - R17
+     - medium
+     - The cascode pole was measured on ``lograd_unit``, which is not drawn,
+       so the drawn midp was never seen.
+     - The core bench instantiates lograd_core, holds the drains at vdd and
+       reads the response from gp to the one-unit segment's midp.
+     - Row ``cascode_pole`` on the core bench, on the extracted core.
+   * - R18
+     - medium
+     - The one-bench command of the README failed in a fresh shell with
+       ``No module named 'lograd'``, because the post scripts ran with the
+       system's Python.
+     - The post scripts run with the environment that ``make`` builds, with
+       the project's root on PYTHONPATH.
+     - Every command of the README run in a clean clone with an empty HOME.
