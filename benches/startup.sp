@@ -1,5 +1,9 @@
 * Lograd bias start-up and wake-up
-.include ../cells/lograd_pa.spice
+.include ../cells/lograd_match_in.spice
+.include ../cells/lograd_core.spice
+.include ../cells/lograd_bias.spice
+.include ../cells/lograd_switch.spice
+.include ../cells/lograd_match_out.spice
 .include board.spice
 
 * supply ramped from zero in 1 us through the board's bond wires
@@ -16,16 +20,21 @@ Rcode0 code_drive code0 1k
 Rcode1 code_drive code1 1k
 Rcode2 code_drive code2 1k
 
-* amplifier with the inputs on 25 ohm and the antenna on the board
-Xpa rf_p rf_n ant ant_rtn code0 code1 code2 vdd vss lograd_pa
+* amplifier with the inputs on 25 ohm and the antenna on the board, its blocks placed here as
+* in lograd_pa so that the probe below can reach the drawn core's midp by its schematic name
+Xmatch_in rf_p rf_n gp gn vbias vss lograd_match_in
+Xcore gp gn dp dn cas1 cas2 cas4 rep_g rep_d vdd vss lograd_core
+Xbias en rep_g rep_d vbias vdd vss lograd_bias
+Xswitch code0 code1 code2 cas1 cas2 cas4 en vdd vss lograd_switch
+Xmatch_out dp dn ant ant_rtn vdd vss lograd_match_out
 Rsource_p rf_p 0 25
 Rsource_n rf_n 0 25
 Xantenna ant ant_rtn board_antenna
 
 * threshold probe: ten times one side's gate area, at the power devices' gate and drain,
 * both copied through buffers so that the probe loads nothing
-Eprobe probe_d vss xpa.xcore.x1a.midp vss 1
-Eprobe_gate probe_g vss xpa.gp vss 1
+Eprobe probe_d vss xcore.x1a.midp vss 1
+Eprobe_gate probe_g vss gp vss 1
 XMprobe probe_d probe_g vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3360 nf=840 ad=974.4 as=974.4 pd=7694 ps=7694
 
 * use Gear integration, because trapezoidal steps stalled for minutes in a mismatch sample at ff_cold
@@ -33,9 +42,9 @@ XMprobe probe_d probe_g vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3360 nf=840 ad=
 
 .control
 set num_threads=1
-save v(xpa.gp) v(vss) @m.xmprobe.msky130_fd_pr__nfet_01v8[vth]
+save v(gp) v(vss) @m.xmprobe.msky130_fd_pr__nfet_01v8[vth]
 tran 5n 35u 0 5n
-let gate = v(xpa.gp) - v(vss)
+let gate = v(gp) - v(vss)
 let vth = @m.xmprobe.msky130_fd_pr__nfet_01v8[vth]
 wrdata startup.dat gate vth
 .endc
