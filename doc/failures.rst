@@ -29,10 +29,48 @@ Replica overdrive misses at three of the four corners
       66 and 43 mV at tt, ss_cold, ss_hot and ff_cold, a spread of 27 mV,
       at about 1.8 mA a branch under the 30 um2 rule.
 
-   Not fixed. The rows stay on ``signoff/pending``. A fix needs a reference
-   with a strong negative temperature coefficient and a process term that the
-   nfet's own curve lacks, or a threshold extractor that sets the gate a
-   fixed voltage above an extracted threshold.
+   A second round judged three reference families side by side on the bias
+   bench at ss, tt and ff, at -40, 27 and 85 C and at 1.62 and 1.98 V (18
+   points), with the drawn core where noted:
+
+   4. The first cut's beta multiplier with a bipolar temperature correction
+      (a pnp bandgap whose output, mixed with a share of vdd, drives the
+      triode device, which runs in weak inversion). Its best sizing gave
+      26.9 to 42.2 mV at the 18 points and 26.9 to 40.0 mV at the five
+      crossings, at 1.47 mA at tt and 1.62 V. Its mismatch, loop and start-up
+      were not run, and a later resizing lost the operating point
+      (-505 to 136 mV).
+   5. A temperature-flat voltage across an L = 0.15 um triode nfet. Its first
+      sizings gave 15.8 to 31.4 mV (low at ff), its last 28.3 to 40.7 mV at
+      1.64 mA at tt and 1.62 V. Its mismatch, loop and start-up were not run.
+   6. A threshold-referenced knee (``cells/candidates/lograd_bias_knee.spice``).
+      A device of the replica's geometry, 84 um under a copy of the replica's
+      cascode so that its drain follows rep_mid, has its gate held at its
+      threshold plus 34 mV by a square-law extractor of long devices and a
+      summing amplifier with resistor ratios, and its current is mirrored
+      twice into rep_d. On the drawn core it gives 30.9 to 38.4 mV at the 18
+      points, 31.7 to 38.7 mV at the crossings, every one of 240 mismatch
+      samples (30 at each locked corner and supply end) in 27.5 to 42.1 mV
+      with sigma 1.7 to 1.9 mV, 2.14 mA at tt, a phase margin of 74 to 79
+      degrees and settling in 0.9 to 1.8 us. Its sensitivity budget over
+      every device is 2.02 mV sigma against 1.33 mV, dominated by the knee
+      (1.41 mV) and the replica (1.00 mV), so the 2.2 mA budget leaves no
+      room to meet it. One poly resistor sets the extractor's bias, and a
+      14 % change in it moves the overdrive by -1.25 and +0.5 mV at tt.
+
+   The knee holds the overdrive, but the amplifier around it does not hold
+   its other rows. At 34 mV the quiescent current of a side is 1.47 mA at
+   ss_hot and 6.7 mA at ff_cold against 2.7 mA at tt, where the first cut's
+   wrong overdrive (60 and 4 mV) had hidden it. With the knee the small-signal
+   gain fell to 8.78 dB at ss_hot. Gate resistors of 6 ohm, a 340 ohm balun
+   and 7.6 nH chokes brought it back to 10.18 dB with the output loss at
+   1.55 dB, but the compression bench then gave a PAE of 11.5 % at ff_cold
+   (40.5 mW of DC power) against 15 %, a gain expansion of 2.35 dB at ss_hot
+   against 1.5 dB, and kick_drive did not finish within its time-out at any
+   corner. The PAE row was met with the first cut, so the knee is not placed
+   in lograd_bias yet. The power stage must first be rebalanced for a
+   quiescent current that spans 0.54 to 2.4 times its typical value, and
+   the rows stay on ``signoff/pending``.
 
 Reference stuck in its start-up state
    The second reference device's drain was left off the mirror diode, so the
