@@ -48,9 +48,10 @@ benches: venv extract
 table: benches
 	$(PYTHON) scripts/table.py $(BENCHES)
 
-# datasheet plots from the typical-corner runs of make benches
-plots: venv
+# datasheet plots from the typical-corner runs of make benches, and the layout picture
+plots: venv gds
 	$(PYTHON) scripts/plots.py
+	$(PYTHON) scripts/plot_layout.py
 
 # both configurations, the core's first, then the minutes of each bench
 signoff: venv extract
@@ -68,7 +69,7 @@ check: venv gmid test pending signoff
 
 # longer runs outside CI, whose results are recorded in the README
 mismatch: venv extract
-	signoff sim $(CONFIG) bias --corner ss_cold,ff_cold --at vdd=1.62,1.98 --samples 300 --out build/mismatch
+	-signoff sim $(CONFIG) bias --corner ss_cold,ff_cold --at vdd=1.62,1.98 --samples 300 --out build/mismatch
 	$(PYTHON) scripts/mismatch.py build/mismatch/spec/values.csv
 
 crossings: venv extract

@@ -42,7 +42,7 @@ foreach code 1 2 3 4 5 6 7
   alter vcode0 dc = $&level0
   alter vcode1 dc = $&level1
   alter vcode2 dc = $&level2
-  tran 8p 176n 0 8p
+  tran 12p 176n 0 12p
   let response = (v(xpa.dp) + v(xpa.dn) - v(xpa_ref.dp) - v(xpa_ref.dn)) / 2
   wrdata kick_drive_$code response
   destroy all

@@ -96,17 +96,18 @@ a part that is not built yet and is listed in ``signoff/pending``.
      - A specific-current reference of nfet_01v8 devices with no resistor in
        its current.
      - bias at every corner, and at the crossings of each process with the
-       opposite passive corner (row ``overdrive_crossing``). The other blocks'
-       shortest benches at the crossings are not run yet and are listed.
+       opposite passive corner (row ``overdrive_crossing``), and ``make
+       crossings`` for the shortest bench of each block, recorded in the
+       README.
    * - R9
      - medium
      - The mismatch budget counted only the replica, so 3 sigma of the
        overdrive reached about 6 to 6.6 mV against 4 mV.
      - Replica of at least 25 um2, mirror and reference devices of at least
        30 um2, probe device of ten times one side's gate area.
-     - Row ``overdrive_mismatch`` (30 samples at every corner). The
-       300-sample run at ss_cold and ff_cold outside CI is not run yet and is
-       listed.
+     - Row ``overdrive_mismatch`` (30 samples at every corner). ``make
+       mismatch`` (300 samples at ss_cold and ff_cold), recorded in the
+       README.
    * - R10
      - high
      - Common-mode stability was checked only without drive. A ring-down limit
@@ -144,8 +145,8 @@ a part that is not built yet and is listed in ``signoff/pending``.
      - kick_drive took 17 minutes a corner on a loaded machine against its
        20-minute time-out, and an extraction with one device a finger runs
        several times slower.
-     - kick_drive steps at 8 ps instead of 4 ps (worst ring-down 50.17 against
-       50.99 ns at tt). The benches simulate the extraction with the fingers
+     - kick_drive steps at 12 ps instead of 4 ps (worst ring-down 48.95
+       against 50.99 ns at tt, schematic). The benches simulate the extraction with the fingers
        folded back, 89 s for compression at tt against 542 s per finger.
      - ``.ci/run`` prints each bench's core-minutes at every corner
        (``scripts/bench_minutes.py``), and the CI time of a clean clone.

@@ -66,8 +66,9 @@ Replica overdrive misses at three of the four corners
    and 7.6 nH chokes brought it back to 10.18 dB with the output loss at
    1.55 dB, but the compression bench then gave a PAE of 11.5 % at ff_cold
    (40.5 mW of DC power) against 15 %, a gain expansion of 2.35 dB at ss_hot
-   against 1.5 dB, and kick_drive did not finish within its time-out at any
-   corner. The PAE row was met with the first cut, so the knee is not placed
+   against 1.5 dB, and kick_drive did not finish within its 20-minute
+   time-out at any of the four locked corners, where the first cut's bias
+   finishes in about 7 minutes. The PAE row was met with the first cut, so the knee is not placed
    in lograd_bias yet. The power stage must first be rebalanced for a
    quiescent current that spans 0.54 to 2.4 times its typical value, and
    the rows stay on ``signoff/pending``.
@@ -195,8 +196,10 @@ Driven kick over its time-out
    took 17 minutes a corner on a loaded machine, against its 20-minute
    time-out. At tt (schematic) the worst ring-down was 50.99 ns at 4 ps in
    535 s, 50.17 ns at 8 ps in 290 s and 48.95 ns at 12 ps in 196 s, with
-   every code within 1.2 ns of the 4 ps result at 8 ps. The bench runs at
-   8 ps.
+   every code within 1.2 ns of the 4 ps result at 8 ps and within 2.1 ns at
+   12 ps. On the extracted core at 8 ps the whole sign-off then gave 5.0 to
+   7.9 core-minutes a corner for this bench alone, over the 6 minutes that a
+   bench may take, so it runs at 12 ps.
 
 Matches
 -------

@@ -25,37 +25,79 @@ Lograd is a 2.4 GHz transmit power amplifier for the last stage of an IEEE 802.1
 
 ## Results
 
-Every figure below comes from the schematic at the typical corner (tt, 1.8 V, 27 C), from the run `signoff sim signoff/lograd.toml BENCH --corner tt` of the bench named in the last column, which is what `make` runs. No layout is drawn yet, and the Python model is not built yet.
+The figures below come from one whole sign-off run in the work tree, `make signoff` (that is `signoff run signoff/lograd.toml`), over the nine corners of `signoff/lograd.toml`: the four locked ones (tt at 1.8 V and 27 C, ss_cold, ss_hot, ff_cold) and five crossings (each process with the opposite passive corner, and ff at 85 C and 1.62 V). lograd_core is simulated from its drawn layout, extracted by Magic with capacitance only and folded back into multi-finger devices, and every other block from its schematic. The Python model is not built yet, so no figure comes from it. The overdrive rows run at 1.62 and 1.98 V at every corner. kick_drive ran at an 8 ps step in this run and steps at 12 ps now (see the notes on design failures).
 
-| Figure | Specification | tt, schematic | Bench |
-|---|---|---|---|
-| Output P1dB, code 111 | at least 5 dBm | 10.22 dBm | compression |
-| PAE at P1dB, code 111 | at least 15 %, stretch 25 % | 29.98 % | compression |
-| DC power at P1dB, code 111 | at most 36 mW | 34.01 mW | compression |
-| Gain expansion, code 111 | at most 1.5 dB (project) | 0.08 dB | compression |
-| Transmit gain, code 111, -20 dBm | at least 10 dB | 16.15 dB | transmit |
-| Largest non-harmonic line at the antenna | at most -40 dBc (project) | -83.2 dBc | transmit |
-| Small-signal gain at 2.44 GHz, code 111 | at least 10 dB | 16.05 dB | sparam |
-| Smallest gain step, 001 to 111 | at least 0.5 dB | 1.25 dB (110 to 111) | sparam |
-| Stability factor mu, 0.5 to 6 GHz, every code | above 1 | 1.149 | sparam |
-| Common-mode mu, 0.5 to 6 GHz, every code | above 1 (project) | 1.085 | sparam |
-| S11 at 2.44 GHz, code 111 | stretch, at most -10 dB | -12.31 dB | sparam |
-| Replica gate overdrive | 22 to 46 mV | 39.7 mV | bias |
-| Replica gate overdrive, 30 mismatch samples | 22 to 46 mV | 33.5 to 44.8 mV | bias |
-| Bias loop phase margin | at least 60 deg | 64.2 deg | loop |
-| Bias settling after power-up and wake-up | at most 10 us | 0.05 and 0.23 us | startup |
-| Common-mode ring-down to 1 %, no drive, every code | at most 75 ns (project) | 29.2 ns | kick |
-| Common-mode ring-down to 1 %, -5 dBm drive, every active code | at most 150 ns (project) | 51.0 ns | kick_drive |
-| Output match loss, Q = 10 coils | at most 1.6 dB (project) | 1.30 dB | match_loss |
-| Delay of en after a held 000 | 0.7 to 4 us (project) | 1.03 us | switch |
+| Figure | Specification | tt | Worst corner | Bench |
+|---|---|---|---|---|
+| Output P1dB, code 111 | at least 5 dBm | 10.28 dBm | 7.33 dBm, ff_cold | compression |
+| PAE at P1dB, code 111 | at least 15 %, stretch 25 % at tt | 30.19 % | 16.28 %, ff_cold | compression |
+| DC power at P1dB, code 111 | at most 36 mW at tt | 34.24 mW | | compression |
+| Gain expansion, code 111 | at most 1.5 dB (project) | 0.03 dB | **2.88 dB, ss_cold (unmet)** | compression |
+| Shift of P1dB with the reference at -35 dBm | at most 0.3 dB (project) | 0.04 dB | 0.19 dB, ff_cold | compression |
+| Transmit gain, code 111, -20 dBm | at least 10 dB | 16.13 dB | 10.93 dB, ss_cold | transmit |
+| Largest non-harmonic line at the antenna | at most -40 dBc (project) | | -83.2 dBc, ss_cold | transmit |
+| Small-signal gain at 2.44 GHz, code 111 | at least 10 dB | 16.06 dB | 10.63 dB, ss_cold | sparam |
+| Smallest gain step, 001 to 111 | at least 0.5 dB | | 1.18 dB, ff_hot_high_rc | sparam |
+| Stability factor mu, 0.5 to 6 GHz, every code | above 1 | | 1.070, ff_cold | sparam |
+| Common-mode mu, 0.5 to 6 GHz, every code | above 1 (project) | | 1.045, ff_cold | sparam |
+| S11 at 2.44 GHz, code 111 | stretch, at most -10 dB | -12.44 dB | -8.79 dB, ff_cold_high_rc (unmet, stretch) | sparam |
+| Replica gate overdrive | 22 to 46 mV | 39.7 mV (1.8 V) | **-55.1 mV, ff_cold_high_rc at 1.62 V (unmet)** | bias |
+| Replica gate overdrive, 30 mismatch samples | 22 to 46 mV | | **-62.7 mV, ff_cold at 1.62 V (unmet)** | bias |
+| Bias loop phase margin | at least 60 deg | | 63.1 deg, ff_cold_high_rc | loop |
+| Bias settling after power-up and wake-up | at most 10 us | 0.05 and 0.22 us | **no figure at eight corners (unmet)** | startup |
+| Common-mode ring-down, no drive, every code | at most 75 ns (project) | | 39.6 ns, ff_cold_high_rc | kick |
+| Common-mode ring-down, -5 dBm drive, every active code | at most 150 ns (project) | 46.6 ns | 68.8 ns, ff_cold_high_rc | kick_drive |
+| Output match loss, Q = 10 coils | at most 1.6 dB (project) | | 1.45 dB, ss_cold_low_rc | match_loss |
+| Cascode pole at quiescent | at least 6.1 GHz (project) | 7.40 GHz | **4.09 GHz, ss_hot (unmet)** | core |
+| Delay of en after a held 000 | 0.7 to 4 us (project) | | 0.76 us, ff_cold | switch |
 
-At the other corners the replica's overdrive is not held yet: the whole sign-off gives -4.2 mV at ss_cold, 60.3 mV at ss_hot and 3.6 mV at ff_cold (schematic), and the gain expansion at ss_cold follows from it. These rows, with the others not met yet and the parts not built yet, are listed with their figures in `signoff/pending`, which CI prints.
+Every unmet row is listed with its figure and reason in `signoff/pending`, which CI prints. The replica's reference is still the first cut's, a beta multiplier that holds a fixed inversion level, so the overdrive falls at the cold corners, rises at the hot ones and follows the supply. A threshold-referenced reference that holds every overdrive row is drawn up in `cells/candidates/lograd_bias_knee.spice` and described below. It is not placed yet, because the power stage around it loses PAE at ff_cold.
 
 ![Gain, output power and PAE of code 111 against drive](doc/compression_tt.png)
 
 ![Gain of every code against frequency](doc/gain_codes_tt.png)
 
-The two plots are made by `make plots` (`scripts/plots.py`) from the typical-corner runs of `make`.
+The two plots are made by `make plots` (`scripts/plots.py`) from the typical-corner runs of `signoff sim` (compression and sparam), with the extracted core.
+
+The drawn core has its own configuration, `signoff/lograd_core.toml` (kind analog), which ends in SIGNOFF PASS: Magic DRC with the kit's full rules and the kit's KLayout deck find no error, netgen matches the layout to `cells/lograd_core.spice`, and the core bench on Magic's own extraction gives a smallest step of the short-circuit drain current of 1.33 dB (row core_gain_step, at least 0.5 dB) at tt, ss_hot and ff_cold.
+
+### Replica reference
+
+| Corner | First cut, 300 samples: mean, sigma, worst | Knee candidate, 300 samples: mean, sigma, worst |
+|---|---|---|
+| ss_cold, 1.62 V | -4.35, 4.48, -19.69 mV (sample 221) | 30.93, 1.85, 26.38 mV (sample 156) |
+| ss_cold, 1.98 V | 53.58, 3.00, 62.30 mV (sample 88) | 33.14, 1.84, 28.63 mV (sample 85) |
+| ff_cold, 1.62 V | -55.22, 3.50, -66.74 mV (sample 221) | 37.50, 1.71, 42.16 mV (sample 296) |
+| ff_cold, 1.98 V | 3.52, 2.30, -3.78 mV (sample 221) | 38.34, 1.74, 42.85 mV (sample 296) |
+
+These come from `make mismatch` (300 samples of the bias bench at ss_cold and ff_cold, both supply ends, extracted core), once on the committed cell, where 1199 of 1200 samples miss 22 to 46 mV, and once with the candidate copied over `cells/lograd_bias.spice`, where none misses. On its own, the candidate gives 30.9 to 38.4 mV at ss, tt and ff, at -40, 27 and 85 C and at both supply ends, and 2.14 mA for the bias block with its replica at tt. Its sensitivity budget is 2.02 mV sigma against the 1.33 mV of the plan.
+
+### Crossings
+
+`make crossings` runs the shortest bench of each block (core, bias, loop, switch, match_loss and sparam) at ss_cold and at the five crossing corners, outside CI. The last run gave: gain at least 10.63 dB, gain steps at least 1.18 dB, mu at least 1.108, common-mode mu at least 1.045, output loss at most 1.45 dB, en hold 0.77 to 1.64 us and loop phase margin at least 63.1 deg. It missed the overdrive (-55.1 to 98.3 mV), the cascode pole (4.09 GHz at ss_hot_low_rc) and the stretch S11 (-8.79 dB at ff_cold_high_rc). Every one of these corners is also in the sign-off, so each case stays a row.
+
+### Drawn core
+
+![The drawn core](doc/layout_core.png)
+
+`make gds` draws lograd_core with `scripts/draw_core.py` into `build/gds/lograd_core.gds` (126.9 um x 28.0 um). The common-source fingers (4 um x 0.15 um) form one row and the cascode fingers (10 um x 0.5 um, inside the thick-oxide marker) the row above, each unit's twelve common-source fingers directly under its eight cascode fingers. Each side holds its units in the order 4 2 4 1 4 2 4 and the two sides mirror each other about the replica at the centre. Every island ends in a dummy finger whose terminals all sit on one net. Gates enter from below on met2, drains leave from above on met3, and the vss strap lies between them. A substrate tap ring surrounds the array.
+
+`make extract` extracts the layout with `signoff extract` and folds Magic's 362 fingers into 34 multi-finger devices with every capacitance kept (`scripts/fold_extracted.py`). The compression bench took 542 s at tt on Magic's netlist and 89 s on the folded one, against 72 s on the schematic.
+
+### CI time
+
+The work-tree run took 16.9 minutes on 8 cores and 101.6 core-minutes in 353 runs. `.ci/run` prints the same table each time (`scripts/bench_minutes.py`).
+
+| Bench | Core-minutes a corner | Nine corners, samples included |
+|---|---|---|
+| kick_drive (8 ps) | 5.0 to 7.9 | 64.8 |
+| compression | 1.3 to 1.8 | 13.8 |
+| kick | 1.4 to 1.6 | 13.0 |
+| bias (30 samples at two supplies at each locked corner) | 1.1 locked, 0.05 crossing | 4.7 |
+| transmit | 0.4 | 3.6 |
+| every other bench | under 0.15 | 1.8 |
+
+At 12 ps, kick_drive took 3.7 minutes a corner at tt and ss_cold on the extracted core (two runs side by side), with a worst ring-down of 49.5 and 59.7 ns against 46.6 and 59.3 ns at 8 ps.
 
 ## Bench environment
 
@@ -75,7 +117,7 @@ Every bench places the amplifier in the same package and board, described in `be
 |---|---|---|---|
 | Supply | 1 V | 1.8 V (1.62 to 1.98 V) | The kit's core supply. The cascodes are g5v0d10v5 devices, so each drain can swing near twice the supply. |
 | Power control | Switch devices in the power path | The segments' cascode gates are switched, and every common-source gate stays on the input | The input capacitance and the input match change little with the code. |
-| Bias | A diode fed through a resistor | A replica stack regulated by an amplifier, fed from a reference of MOS devices only | A reference of the form V/R moves with the poly resistors by about 14 %, independently of the transistors. |
+| Bias | A diode fed through a resistor | A replica stack regulated by an amplifier, fed from a reference of MOS devices only | A reference of the form V/R moves with the poly resistors by about 14 %, independently of the transistors. The knee candidate biases its extractor from one poly resistor, but its output moves by only -1.25 and +0.5 mV at tt for a resistor 14 % off. |
 | Networks | Board parts and the kit's spiral models | Lumped coils with a Q of 10 on chip, kit capacitors and resistors | The whole amplifier is one block for the radio's designers. |
 | Output return | Shared ground | The antenna returns on its own pad (`ant_rtn`) | The output current stays out of the vss bond wire. |
 | Common mode | Not treated | A series trap at the input coil's centre tap and a resistive damper between the drains | The stage has no tail and the lattice balun is nearly open to the common mode, so the common mode has the full gain of the stage. |
@@ -87,22 +129,31 @@ Two commands on a fresh machine do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the Python environment, runs every bench at the typical corner and prints the table of results |
-| `make check` | Builds the gm/ID tables, runs the tests, prints `signoff/pending` and runs the whole sign-off, as CI does |
+| `make` | Builds the Python environment, draws and extracts the core, runs every bench at the typical corner and prints the table of results |
+| `make check` | Builds the gm/ID tables, runs the tests, prints `signoff/pending`, runs both sign-off configurations and prints each bench's core-minutes, as CI does |
 
 The benches need ngspice and the sky130A kit under `$PDK_ROOT`, and the sign-off needs `signoff`, the project's sign-off command. `signoff` is a tool that the project needs and does not ship. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`, each with its figure and reason, and CI fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
-One bench at one corner runs with `signoff sim signoff/lograd.toml BENCH --corner tt` (the corners are tt, ss_cold, ss_hot and ff_cold). `make gmid` writes the gm/ID look-up tables of both power devices to `build/gmid/`.
+After `make`, one bench at one corner runs with `signoff sim signoff/lograd.toml BENCH --corner tt` in any shell (the corners are tt, ss_cold, ss_hot, ff_cold and the five crossings). The post scripts run with the environment that `make` builds in `build/venv`, so this command fails until `make` (or `make venv extract`) has run.
+
+| Command | What it does |
+|---|---|
+| `make gmid` | Writes the gm/ID look-up tables of both power devices to `build/gmid/` |
+| `make gds` | Draws the core into `build/gds/` |
+| `make extract` | Draws, extracts and folds the core into `build/extracted/` |
+| `make mismatch` | 300 samples of the bias bench at ss_cold and ff_cold at both supply ends, with mean, sigma and worst sample (about 3 minutes on 8 cores) |
+| `make crossings` | The shortest bench of each block at ss_cold and the crossing corners |
+| `make plots` | The datasheet plots from the typical-corner runs of `make`, and `scripts/plot_layout.py` draws the layout picture |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `cells/` | One hand-written SPICE subcircuit a block, and the top `lograd_pa.spice` |
+| `cells/` | One hand-written SPICE subcircuit a block, the top `lograd_pa.spice`, and in `candidates/` the knee reference that is not placed yet |
 | `models/` | The coil model (Q = 10 at 2.44 GHz), the only ideal element of the amplifier |
 | `benches/` | ngspice decks, the board and package models they share, and their post scripts |
 | `lograd/` | Measurement code that the post scripts call |
-| `tests/` | pytest tests of the measurement code |
-| `scripts/` | The gm/ID sweep and the table of results |
-| `signoff/` | The sign-off configuration, the locked limits and the list of open items |
+| `tests/` | pytest tests of the measurement code, and in `faults/` the planted faults that sign-off applies to a copy |
+| `scripts/` | The gm/ID sweep, the core's drawing, folding and picture, the mismatch summary, the bench minutes and the table of results |
+| `signoff/` | The sign-off configurations of the amplifier and of the drawn core, the locked limits and the list of open items |
 | `doc/` | The design review and the notes on design failures |
