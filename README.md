@@ -86,18 +86,18 @@ These come from `make mismatch` (300 samples of the bias bench at ss_cold and ff
 
 ### CI time
 
-The work-tree run took 16.9 minutes on 8 cores and 101.6 core-minutes in 353 runs. `.ci/run` prints the same table each time (`scripts/bench_minutes.py`).
+A clean clone of the commit before this README's last edit, with an empty HOME, passed `.ci/run` in 13.9 minutes on 8 cores: 39 tests, SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the amplifier, with 80.9 core-minutes in 353 runs. `.ci/run` prints this table each time (`scripts/bench_minutes.py`).
 
 | Bench | Core-minutes a corner | Nine corners, samples included |
 |---|---|---|
-| kick_drive (8 ps) | 5.0 to 7.9 | 64.8 |
-| compression | 1.3 to 1.8 | 13.8 |
-| kick | 1.4 to 1.6 | 13.0 |
-| bias (30 samples at two supplies at each locked corner) | 1.1 locked, 0.05 crossing | 4.7 |
-| transmit | 0.4 | 3.6 |
+| kick_drive | 3.6 to 5.7 | 45.2 |
+| compression | 1.3 to 1.7 | 12.7 |
+| kick | 1.4 to 1.5 | 13.1 |
+| bias (30 samples at two supplies at each locked corner) | 1.1 locked, 0.06 crossing | 4.6 |
+| transmit | 0.4 to 0.5 | 3.5 |
 | every other bench | under 0.15 | 1.8 |
 
-At 12 ps, kick_drive took 3.7 minutes a corner at tt and ss_cold on the extracted core (two runs side by side), with a worst ring-down of 49.5 and 59.7 ns against 46.6 and 59.3 ns at 8 ps.
+In that run kick_drive, at its 12 ps step, gave a worst ring-down of 70.0 ns at ff_cold_high_rc, against 68.8 ns at 8 ps in the work-tree run of the results table.
 
 ## Bench environment
 
