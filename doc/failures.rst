@@ -140,8 +140,8 @@ Common-source drain pole at ss_hot
    The pole is measured on the core bench, which instantiates lograd_core
    with its drains held at vdd and the gates 34 mV above the probe's
    threshold, so that the drawn midp is seen. It gives 7.40 GHz at tt but
-   3.97 GHz at ss_hot on the extracted core (8.61 and 4.70 GHz on the
-   schematic), against 6.1 GHz. At 34 mV the units carry only 0.21 mA a side
+   4.09 GHz at ss_hot on the folded extraction (3.97 GHz on Magic's
+   per-finger netlist, 8.61 and 4.70 GHz on the schematic), against 6.1 GHz. At 34 mV the units carry only 0.21 mA a side
    at ss_hot, where the cascode is in moderate inversion, so its pole rises
    only as the square root of its current over its width, and the knee
    current at ss_cold sets the width. Three attempts were recorded:
