@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/lograd.toml
 CORE_CONFIG := signoff/lograd_core.toml
-BENCHES := transmit sparam compression bias loop startup kick kick_drive match_loss unit core switch
+BENCHES := transmit sparam compression bias loop startup kick kick_drive match_loss unit core switch model
 EXTRACTED := build/extracted/lograd_core.spice
 FOLDED := build/extracted/lograd_core_folded.spice
 CROSSINGS := ss_cold,ss_cold_low_rc,ss_hot_low_rc,ff_cold_high_rc,ff_hot_high_rc,ff_hot_low_vdd
@@ -48,8 +48,11 @@ benches: venv extract
 table: benches
 	$(PYTHON) scripts/table.py $(BENCHES)
 
-# datasheet plots from the typical-corner runs of make benches, and the layout picture
-plots: venv gds
+# datasheet plots from their own sign-off runs, and the layout picture
+plots: venv extract
+	signoff sim $(CONFIG) compression sparam model --corner tt,ff_cold --samples 0 -j 6 --out build/plots/rf
+	-signoff sim $(CONFIG) bias --corner ss_cold,tt,ff_cold --at temp=-40,27,85 --at vdd=1.62,1.8,1.98 \
+	  --samples 0 -j 6 --out build/plots/bias
 	$(PYTHON) scripts/plots.py
 	$(PYTHON) scripts/plot_layout.py
 

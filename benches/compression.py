@@ -20,7 +20,7 @@ SECOND_REFERENCE_DBM = -35.0
 
 
 def step_figures(trace):
-    """Available input power, output power, DC power and mean gate bias of every drive step"""
+    """Available input power, output power, DC power, mean gate bias and harmonics of every drive step"""
     time = trace["time"]
     dwell = DWELL_CYCLES / FREQ
     steps = int(np.floor(time[-1] / dwell + 1e-9)) - LEAD_STEPS
@@ -35,7 +35,9 @@ def step_figures(trace):
         current = measure.mean_over(time, trace["isupply"], start, stop)
         supply = measure.mean_over(time, trace["vsupply"], start, stop)
         vbias = measure.mean_over(time, trace["vbias"], start, stop)
-        rows.append((measure.available_power(source, SOURCE_OHM), output, current * supply, vbias))
+        _, lines = measure.spectrum(time, trace["vout"], FREQ, WINDOW_CYCLES, stop)
+        second, third = (20 * np.log10(lines[n * WINDOW_CYCLES] / lines[WINDOW_CYCLES]) for n in (2, 3))
+        rows.append((measure.available_power(source, SOURCE_OHM), output, current * supply, vbias, second, third))
     return np.array(rows)
 
 
@@ -74,6 +76,8 @@ def main():
     print(f"p1db_dbm = {output_p1db:.3f}")
     print(f"pae_pct = {measure.pae(pout_w, pin_w, pdc):.2f}")
     print(f"pdc_mw = {pdc * 1e3:.3f}")
+    print(f"h2_dbc = {float(np.interp(input_p1db, input_dbm, rows[:, 4])):.2f}")
+    print(f"h3_dbc = {float(np.interp(input_p1db, input_dbm, rows[:, 5])):.2f}")
     print(f"gain_expansion_db = {measure.gain_expansion(input_dbm, output_dbm, reference_gain):.3f}")
     print(f"p1db_reference_shift_db = {abs(second_p1db - output_p1db):.3f}")
 

@@ -7,8 +7,8 @@ the same two documents. A third round (R12 to R18) came from runs of the
 first cut at conditions that its sign-off did not reach, and from a reader of
 the changed plan for the reference and the drawn core. Each finding below is a failing case that was worked
 through by hand. The table gives its severity, the fix that the design
-carries, and the test or run that covers it. A run marked *later* belongs to
-a part that is not built yet and is listed in ``signoff/pending``.
+carries, and the test or run that covers it. A row that is still unmet is
+listed in ``signoff/pending`` with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -52,8 +52,12 @@ a part that is not built yet and is listed in ``signoff/pending``.
      - Fit from a ladder of drive levels every 3 dB from 10 dB below to 6 dB
        above the expected input P1dB, with an AM-AM form that allows
        expansion, compared at a drive that is not a fit point.
-     - *Later*, with the model: fitter tests on synthetic Rapp and expanding
-       curves, and row ``model_p1db``.
+     - ``tests/test_model.py``: Rapp curves with p = 2 and 3 and a curve
+       whose gain expands by 1 dB, each fitted from its ladder and recovering
+       its own P1dB within 0.2 dB. Row ``model_p1db`` of the model bench at
+       every corner, where the ladder is placed on the transistors' own
+       input P1dB so that the comparison falls 1 dB from the nearest fit
+       point.
    * - R4
      - high
      - Half-sine O-QPSK has a constant envelope, so a memoryless model only
@@ -61,8 +65,11 @@ a part that is not built yet and is listed in ``signoff/pending``.
      - The record passes a third-order Butterworth reconstruction filter at
        2 MHz before the model, and the margin is printed before and after
        the amplifier.
-     - *Later*, with the model: a linear model and a hard limiter give
-       different margins on the filtered record only.
+     - ``tests/test_oqpsk.py``: a hard limiter takes 3.39 dB off the linear
+       margin on the filtered record and nothing on the unfiltered one. Row
+       ``spectral_mask`` of the model bench at every corner, which prints
+       ``mask_margin_input_db`` before the amplifier and ``mask_margin_db``
+       after it.
    * - R5
      - high
      - At ss_cold the cascode has 0.3 to 0.4 V of drive at the current peak,

@@ -270,3 +270,29 @@ One-bench command failed in a fresh shell
    scikit-rf, so every bench with a post script failed outside ``make``. The
    posts now run with the project's environment (``build/venv/bin/python``,
    built by ``make``) and the project's root on PYTHONPATH.
+
+Model
+-----
+
+AM-PM law ran to its bounds
+   At tt the ladder of code 111 gives a phase shift of 0.15, 0.40 and 0.68
+   deg, then -1.12 deg near P1dB and 6.7 deg at 5 dB past it. A saturating
+   law phi_max u / (1 + u) fitted it with phi_max near 2.5e5 deg, and a
+   two-term law (phi_1 u + phi_2 u^2) / (1 + u^2) ran to its 90 deg bounds
+   with 0.4 to 0.7 deg rms left at codes 001, 100 and 111. The AM-PM is now
+   the ladder's own table, linear in dB between its points and held beyond
+   them. AM-AM keeps its fitted law, which is what the P1dB comparison tests.
+
+Lower codes compressed above their ladder
+   With every code's ladder placed on the input P1dB of code 111 (-4.9 dBm
+   at tt), code 001 compressed at 1.6 dBm, 1.5 dB above its top step, so
+   its P1dB was extrapolated. A lower code has less drain swing and
+   compresses at its gates, at an input P1dB higher by 0.4 to 0.85 times the
+   gain that it lacks at tt. Each code's ladder now moves up by half that
+   gain, which puts every code's P1dB within 2 dB of its ladder's centre at
+   tt, ss_cold, ss_hot and ff_cold.
+
+Last drive window outside the trace
+   The drive deck's transient stopped at the last step's end, printed with
+   six digits, and the trace ended 0.1 fs before the last window. The run
+   now goes 20 ps past it.

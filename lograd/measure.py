@@ -83,6 +83,15 @@ def tone_amplitude(time, value, freq, cycles, stop=None):
     return amplitude[int(cycles)]
 
 
+def tone_phasor(time, value, freq, cycles, stop=None, points_per_cycle=64):
+    """Complex peak amplitude of the tone at freq against cos(2 pi freq t), over whole cycles ending at stop"""
+    if cycles < 1 or int(cycles) != cycles:
+        raise MeasureError("the window must hold a whole number of cycles")
+    stop = time[-1] if stop is None else stop
+    grid, samples = resample(time, value, stop - cycles / freq, stop, int(cycles * points_per_cycle))
+    return 2 * np.mean(samples * np.exp(-2j * np.pi * freq * grid))
+
+
 def tone_power(time, voltage, freq, resistance, cycles, stop=None):
     """Power of the tone at freq in a resistance, from the voltage across it"""
     return tone_amplitude(time, voltage, freq, cycles, stop) ** 2 / (2 * resistance)

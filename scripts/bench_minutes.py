@@ -22,12 +22,12 @@ def corner_names(config):
 
 
 def run_seconds(folder):
-    """Time from the deck being written to the last file of the run"""
-    deck = folder / "run.sp"
-    if not deck.is_file():
+    """Time from the deck (or a command's header) being written to the last file of the run"""
+    start = next((folder / name for name in ("run.sp", "header.spice") if (folder / name).is_file()), None)
+    if start is None:
         return None
-    stamps = [path.stat().st_mtime for path in folder.iterdir() if path.is_file()]
-    return max(stamps) - deck.stat().st_mtime
+    stamps = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file()]
+    return max(stamps) - start.stat().st_mtime
 
 
 def main():

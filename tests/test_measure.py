@@ -27,6 +27,17 @@ def test_tone_power_of_known_tone():
     assert power == pytest.approx(2.0 ** 2 / (2 * 50.0), rel=2e-3)
 
 
+def test_tone_phasor_of_known_tone():
+    time = uneven_time(40e-9)
+    voltage = 0.8 * np.cos(2 * np.pi * FREQ * time + 0.7) + 0.3 * np.cos(2 * np.pi * 3 * FREQ * time) + 0.2
+    phasor = measure.tone_phasor(time, voltage, FREQ, cycles=80)
+    assert abs(phasor) == pytest.approx(0.8, rel=2e-3)
+    assert np.angle(phasor) == pytest.approx(0.7, abs=2e-3)
+    # a sine lags the cosine by a quarter cycle
+    lagging = measure.tone_phasor(time, np.sin(2 * np.pi * FREQ * time), FREQ, cycles=80)
+    assert np.angle(lagging) == pytest.approx(-np.pi / 2, abs=2e-3)
+
+
 def test_tone_power_ignores_harmonics_and_dc():
     time = uneven_time(40e-9)
     voltage = 1.0 * np.sin(2 * np.pi * FREQ * time) + 0.7 * np.sin(2 * np.pi * 2 * FREQ * time) + 1.1

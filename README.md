@@ -25,8 +25,7 @@ Lograd is a 2.4 GHz transmit power amplifier for the last stage of an IEEE 802.1
 
 ## Results
 
-The figures below come from one whole sign-off run in the work tree, `make signoff` (that is `signoff run signoff/lograd.toml`), over the nine corners of `signoff/lograd.toml`: the four locked ones (tt at 1.8 V and 27 C, ss_cold, ss_hot, ff_cold) and five crossings (each process with the opposite passive corner, and ff at 85 C and 1.62 V). lograd_core is simulated from its drawn layout, extracted by Magic with capacitance only and folded back into multi-finger devices, and every other block from its schematic. The Python model is not built yet, so no figure comes from it. The overdrive rows run at 1.62 and 1.98 V at every corner. kick_drive ran at an 8 ps step in this run and steps at 12 ps now (see the notes on design failures).
-
+The figures below come from one whole sign-off run in the work tree, `make signoff` (that is `signoff run signoff/lograd.toml`), over the nine corners of `signoff/lograd.toml`: the four locked ones (tt at 1.8 V and 27 C, ss_cold, ss_hot, ff_cold) and five crossings (each process with the opposite passive corner, and ff at 85 C and 1.62 V). lograd_core is simulated from its drawn layout, extracted by Magic with capacitance only and folded back into multi-finger devices, and every other block from its schematic. The model rows come from the Python model that the model bench fits at each corner from its own runs of the whole amplifier. The overdrive rows run at 1.62 and 1.98 V at every corner. 
 | Figure | Specification | tt | Worst corner | Bench |
 |---|---|---|---|---|
 | Output P1dB, code 111 | at least 5 dBm | 10.28 dBm | 7.33 dBm, ff_cold | compression |
@@ -46,18 +45,19 @@ The figures below come from one whole sign-off run in the work tree, `make signo
 | Bias loop phase margin | at least 60 deg | | 63.1 deg, ff_cold_high_rc | loop |
 | Bias settling after power-up and wake-up | at most 10 us | 0.05 and 0.22 us | **no figure at eight corners (unmet)** | startup |
 | Common-mode ring-down, no drive, every code | at most 75 ns (project) | | 39.6 ns, ff_cold_high_rc | kick |
-| Common-mode ring-down, -5 dBm drive, every active code | at most 150 ns (project) | 46.6 ns | 68.8 ns, ff_cold_high_rc | kick_drive |
+| Common-mode ring-down, -5 dBm drive, every active code | at most 150 ns (project) | 49.5 ns | 70.0 ns, ff_cold_high_rc | kick_drive |
 | Output match loss, Q = 10 coils | at most 1.6 dB (project) | | 1.45 dB, ss_cold_low_rc | match_loss |
 | Cascode pole at quiescent | at least 6.1 GHz (project) | 7.40 GHz | **4.09 GHz, ss_hot (unmet)** | core |
 | Delay of en after a held 000 | 0.7 to 4 us (project) | | 0.76 us, ff_cold | switch |
+| Model output P1dB against the transistors, code 111 | at most 0.7 dB | 0.14 dB | 0.22 dB, ff_cold | model |
+| O-QPSK margin to the mask at P1dB, after the amplifier | at least 0 dB | 32.8 dB | 30.3 dB, ss_cold | model |
+| Smallest step of the model's gain, 001 to 111 | at least 0.5 dB (project) | 1.25 dB | 1.18 dB, ff_hot_high_rc | model |
 
-Every unmet row is listed with its figure and reason in `signoff/pending`, which CI prints. The replica's reference is still the first cut's, a beta multiplier that holds a fixed inversion level, so the overdrive falls at the cold corners, rises at the hot ones and follows the supply. A threshold-referenced reference that holds every overdrive row is drawn up in `cells/candidates/lograd_bias_knee.spice` and described below. It is not placed yet, because the power stage around it loses PAE at ff_cold.
+Every unmet row is listed with its figure and reason in `signoff/pending`, which CI prints. Three planted faults were caught in the same runs: a hold resistor ten times too short in lograd_switch (row enable_hold), the drivers of code1 and code2 wired to each other's cascode-gate line (row model_gain_step, -7.9 dB at tt), and, in the core's configuration, the replica's cascode drawn onto cas1 (LVS). The replica's reference is still the first cut's, a beta multiplier that holds a fixed inversion level, so the overdrive falls at the cold corners, rises at the hot ones and follows the supply. A threshold-referenced reference that holds every overdrive row is drawn up in `cells/candidates/lograd_bias_knee.spice` and described below. It is not placed yet, because the power stage around it loses PAE at ff_cold.
 
-![Gain, output power and PAE of code 111 against drive](doc/compression_tt.png)
+The datasheet, `doc/datasheet.rst`, gives every row at tt and at its worst corner with its source, the pins, ratings and operating conditions, the gain and current of every code, the harmonics, the model and the comparison with the published design. Its plots are made by `make plots` (`scripts/plots.py`) from its own `signoff sim` runs with the extracted core.
 
-![Gain of every code against frequency](doc/gain_codes_tt.png)
-
-The two plots are made by `make plots` (`scripts/plots.py`) from the typical-corner runs of `signoff sim` (compression and sparam), with the extracted core.
+![Gain, output power and PAE of code 111 against drive](doc/compression.png)
 
 The drawn core has its own configuration, `signoff/lograd_core.toml` (kind analog), which ends in SIGNOFF PASS: Magic DRC with the kit's full rules and the kit's KLayout deck find no error, netgen matches the layout to `cells/lograd_core.spice`, and the core bench on Magic's own extraction gives a smallest step of the short-circuit drain current of 1.33 dB (row core_gain_step, at least 0.5 dB) at tt, ss_hot and ff_cold.
 
@@ -86,18 +86,19 @@ These come from `make mismatch` (300 samples of the bias bench at ss_cold and ff
 
 ### CI time
 
-A clean clone of the commit before this README's last edit, with an empty HOME, passed `.ci/run` in 13.9 minutes on 8 cores: 39 tests, SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the amplifier, with 80.9 core-minutes in 353 runs. `.ci/run` prints this table each time (`scripts/bench_minutes.py`).
+The whole work-tree sign-off of the results table (`make signoff`, 8 cores, with other runs beside it) took 22.5 minutes and 118.2 core-minutes in 362 runs, faults not counted. `.ci/run` prints this table each time (`scripts/bench_minutes.py`). The fault runs took 4.5 minutes more, most of it the model bench again at every corner for the swapped-driver fault.
 
 | Bench | Core-minutes a corner | Nine corners, samples included |
 |---|---|---|
-| kick_drive | 3.6 to 5.7 | 45.2 |
-| compression | 1.3 to 1.7 | 12.7 |
-| kick | 1.4 to 1.5 | 13.1 |
-| bias (30 samples at two supplies at each locked corner) | 1.1 locked, 0.06 crossing | 4.6 |
-| transmit | 0.4 to 0.5 | 3.5 |
-| every other bench | under 0.15 | 1.8 |
+| kick_drive | 4.5 to 7.0 | 54.7 |
+| model | 1.8 to 2.2 | 17.4 |
+| compression | 1.6 to 2.2 | 17.0 |
+| kick | 1.7 to 2.0 | 17.0 |
+| bias (30 samples at two supplies at each locked corner) | 1.3 locked, 0.07 crossing | 5.4 |
+| transmit | 0.5 to 0.6 | 4.4 |
+| every other bench | under 0.2 | 2.3 |
 
-In that run kick_drive, at its 12 ps step, gave a worst ring-down of 70.0 ns at ff_cold_high_rc, against 68.8 ns at 8 ps in the work-tree run of the results table.
+kick_drive is over the plan's 6 core-minutes a bench at ff_cold and ss_cold in this loaded run (3.6 to 5.7 in the clean-clone run of the last release).
 
 ## Bench environment
 
@@ -143,7 +144,7 @@ After `make`, one bench at one corner runs with `signoff sim signoff/lograd.toml
 | `make extract` | Draws, extracts and folds the core into `build/extracted/` |
 | `make mismatch` | 300 samples of the bias bench at ss_cold and ff_cold at both supply ends, with mean, sigma and worst sample (about 3 minutes on 8 cores) |
 | `make crossings` | The shortest bench of each block at ss_cold and the crossing corners |
-| `make plots` | The datasheet plots from the typical-corner runs of `make`, and `scripts/plot_layout.py` draws the layout picture |
+| `make plots` | Runs compression, sparam and model at tt and ff_cold and the bias bench over temperature and supply at each process, then draws the datasheet plots and the layout picture (about 5 minutes on 8 cores) |
 
 ## Layout of the repository
 
@@ -151,9 +152,9 @@ After `make`, one bench at one corner runs with `signoff sim signoff/lograd.toml
 |---|---|
 | `cells/` | One hand-written SPICE subcircuit a block, the top `lograd_pa.spice`, and in `candidates/` the knee reference that is not placed yet |
 | `models/` | The coil model (Q = 10 at 2.44 GHz), the only ideal element of the amplifier |
-| `benches/` | ngspice decks, the board and package models they share, and their post scripts |
-| `lograd/` | Measurement code that the post scripts call |
-| `tests/` | pytest tests of the measurement code, and in `faults/` the planted faults that sign-off applies to a copy |
+| `benches/` | ngspice decks, the board and package models they share, their post scripts, and the model bench (`model.py` with its two deck templates) |
+| `lograd/` | Measurement code that the post scripts call, the behavioural model (`model.py`) and the O-QPSK record and mask (`oqpsk.py`) |
+| `tests/` | pytest tests of the measurement and model code, and in `faults/` the planted faults that sign-off applies to a copy |
 | `scripts/` | The gm/ID sweep, the core's drawing, folding and picture, the mismatch summary, the bench minutes and the table of results |
 | `signoff/` | The sign-off configurations of the amplifier and of the drawn core, the locked limits and the list of open items |
-| `doc/` | The design review and the notes on design failures |
+| `doc/` | The datasheet with its plots, the design review and the notes on design failures |
