@@ -296,3 +296,16 @@ Last drive window outside the trace
    The drive deck's transient stopped at the last step's end, printed with
    six digits, and the trace ended 0.1 fs before the last window. The run
    now goes 20 ps past it.
+
+CI close to its 30 minutes
+   A clean clone took 28.4 minutes and 148 core-minutes, of which
+   kick_drive took 72.8 (4.7 to 9.3 a corner, over the plan's 6). The benches
+   other than the model took 1.6 times their core-minutes of the previous
+   clean clone with no change to them, so most of the rise is the machine.
+   kick_drive was run at tt and ff_cold_high_rc with its largest step at 16
+   and 20 ps instead of 12 ps, four runs at once: each took 4.2 to 5.2
+   minutes, no faster, because ngspice's truncation-error control sets the
+   steps, and the worst ring-downs moved by up to 3.7 ns (53.21 against
+   49.51 ns at tt, code 111). The step stays at 12 ps. Cutting kick_drive's
+   time needs a cheaper circuit (one amplifier and a stored reference
+   trace), which is not written yet.

@@ -86,19 +86,19 @@ These come from `make mismatch` (300 samples of the bias bench at ss_cold and ff
 
 ### CI time
 
-The whole work-tree sign-off of the results table (`make signoff`, 8 cores, with other runs beside it) took 22.5 minutes and 118.2 core-minutes in 362 runs, faults not counted. `.ci/run` prints this table each time (`scripts/bench_minutes.py`). The fault runs took 4.5 minutes more, most of it the model bench again at every corner for the swapped-driver fault.
+A clean clone of the commit before this README's last edit, with an empty HOME, passed `.ci/run` in 28.4 minutes on 8 cores: 64 tests, SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the amplifier with both circuit faults caught, and 148.0 core-minutes in 362 runs, faults not counted. The fault runs took 5.5 minutes of that, most of it the model bench again at every corner for the swapped-driver fault. `.ci/run` prints this table each time (`scripts/bench_minutes.py`).
 
 | Bench | Core-minutes a corner | Nine corners, samples included |
 |---|---|---|
-| kick_drive | 4.5 to 7.0 | 54.7 |
-| model | 1.8 to 2.2 | 17.4 |
-| compression | 1.6 to 2.2 | 17.0 |
-| kick | 1.7 to 2.0 | 17.0 |
-| bias (30 samples at two supplies at each locked corner) | 1.3 locked, 0.07 crossing | 5.4 |
-| transmit | 0.5 to 0.6 | 4.4 |
-| every other bench | under 0.2 | 2.3 |
+| kick_drive | 4.7 to 9.3 | 72.8 |
+| kick | 2.2 to 3.2 | 22.6 |
+| model | 1.7 to 2.6 | 20.5 |
+| compression | 1.6 to 2.5 | 18.5 |
+| bias (30 samples at two supplies at each locked corner) | 1.4 to 1.5 locked, 0.1 crossing | 6.3 |
+| transmit | 0.4 to 0.7 | 4.8 |
+| every other bench | under 0.25 | 2.5 |
 
-kick_drive is over the plan's 6 core-minutes a bench at ff_cold and ss_cold in this loaded run (3.6 to 5.7 in the clean-clone run of the last release).
+The same benches without the model took 127.5 core-minutes in this run against 80.9 in the clean-clone run of the last release, with no change to them, so the machine ran about 1.6 times slower. kick_drive is over the plan's 6 core-minutes a bench at eight corners in this run (3.6 to 5.7 in the last release's). Its step does not set its time: at 16 and 20 ps it took as long as at 12 ps, because ngspice's own step control governs (see the notes on design failures).
 
 ## Bench environment
 
