@@ -35,6 +35,8 @@ class BenchError(RuntimeError):
 def deck(template, replacements):
     """Kit, cells, lograd_pa and board in front of a deck of benches/, under its title line"""
     title, body = (ROOT / "benches" / template).read_text().split("\n", 1)
+    # the deck's own includes would bring back the schematic of the core
+    body = "\n".join(line for line in body.splitlines() if not line.lower().startswith(".include"))
     for key, value in replacements.items():
         body = body.replace(f"@{key}@", value)
     if "@" in body:
@@ -70,16 +72,11 @@ def code_lines(code):
 
 
 def small_signal(run):
-    """Differential gain from rf_p, rf_n to the antenna at 2.44 GHz, every active code"""
-    lines = []
-    for code in CODES:
-        lines += code_lines(code)
-        lines += ["sp lin 3 2.42e9 2.46e9",
-                  f"wrdata small_{code}.txt S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_3"]
-    simulate(run, "small", deck("model_small.sp", {"CODES": "\n".join(lines)}), [f"small_{c}.txt" for c in CODES])
+    """Differential gain from rf_p, rf_n to the antenna at 2.44 GHz, every active code, from the sparam deck"""
+    simulate(run, "small", deck("sparam.sp", {}), [f"sparam_{code}.txt" for code in CODES])
     gains = {}
     for code in CODES:
-        freq, s = sparams.read_wrdata(run / f"small_{code}.txt")
+        freq, s = sparams.read_wrdata(run / f"sparam_{code}.txt")
         differential = sparams.two_port(sparams.mixed_mode(sparams.network(freq, s, name=code)), "d")
         gains[code] = float(sparams.db(sparams.at_frequency(freq, differential[:, 1, 0], FREQ)))
     return gains

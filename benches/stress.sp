@@ -13,13 +13,13 @@ Xpa rf_p rf_n ant ant_rtn code0 code1 code2 vdd vss lograd_pa
 
 .control
 set num_threads=1
-save v(xpa.gp) v(xpa.gn) v(xpa.dp) v(xpa.dn) v(vdd) v(vss)
+save v(xpa.gp) v(xpa.gn) v(xpa.dp) v(xpa.dn) v(xpa.cas4) v(vss)
 tran 4p 30n 0 4p
 let gate_p = v(xpa.gp) - v(vss)
 let gate_n = v(xpa.gn) - v(vss)
 let drain_p = v(xpa.dp) - v(vss)
 let drain_n = v(xpa.dn) - v(vss)
-let supply = v(vdd) - v(vss)
-wrdata stress.dat gate_p gate_n drain_p drain_n supply
+let cascode_gate = v(xpa.cas4) - v(vss)
+wrdata stress.dat gate_p gate_n drain_p drain_n cascode_gate
 .endc
 .end

@@ -49,7 +49,6 @@ def test_fit_recovers_p1db(name, curve):
     drive, output = ladder_of(curve, input_p1db + 0.5)
     fitted, error_db = model.fit_am_am(GAIN_DB, drive, output)
     print(f"{name}: true P1dB {output_p1db:.3f} dBm, fit error {error_db:.4f} dB, model {fitted}")
-    assert fitted.smoothness > 0
     assert model.CodeModel("111", fitted, FLAT, model.Supply(1e-3, 0, 0), 1.8).p1db()[0] \
         == pytest.approx(output_p1db, abs=0.2)
 

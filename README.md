@@ -152,7 +152,7 @@ After `make`, one bench at one corner runs with `signoff sim signoff/lograd.toml
 |---|---|
 | `cells/` | One hand-written SPICE subcircuit a block, the top `lograd_pa.spice`, and in `candidates/` the knee reference that is not placed yet |
 | `models/` | The coil model (Q = 10 at 2.44 GHz), the only ideal element of the amplifier |
-| `benches/` | ngspice decks, the board and package models they share, their post scripts, and the model bench (`model.py` with its two deck templates) |
+| `benches/` | ngspice decks, the board and package models they share, their post scripts, and the model bench (`model.py`, which runs `sparam.sp` and `model_drive.sp` itself) |
 | `lograd/` | Measurement code that the post scripts call, the behavioural model (`model.py`) and the O-QPSK record and mask (`oqpsk.py`) |
 | `tests/` | pytest tests of the measurement and model code, and in `faults/` the planted faults that sign-off applies to a copy |
 | `scripts/` | The gm/ID sweep, the core's drawing, folding and picture, the mismatch summary, the bench minutes and the table of results |
