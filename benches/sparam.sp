@@ -28,12 +28,13 @@ Rboard rtn_pin 0 0.01
 .control
 set num_threads=1
 
+* 20 MHz steps, so that 2.44 GHz is a point of the sweep and not read between 2.40 and 2.45 GHz
 * code 000
 alterparam b2 = 0
 alterparam b1 = 0
 alterparam b0 = 0
 reset
-sp lin 111 0.5e9 6e9
+sp lin 276 0.5e9 6e9
 wrdata sparam_000.txt S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_3
 
 * code 001
@@ -41,7 +42,7 @@ alterparam b2 = 0
 alterparam b1 = 0
 alterparam b0 = 1
 reset
-sp lin 111 0.5e9 6e9
+sp lin 276 0.5e9 6e9
 wrdata sparam_001.txt S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_3
 
 * code 010
@@ -49,7 +50,7 @@ alterparam b2 = 0
 alterparam b1 = 1
 alterparam b0 = 0
 reset
-sp lin 111 0.5e9 6e9
+sp lin 276 0.5e9 6e9
 wrdata sparam_010.txt S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_3
 
 * code 011
@@ -57,7 +58,7 @@ alterparam b2 = 0
 alterparam b1 = 1
 alterparam b0 = 1
 reset
-sp lin 111 0.5e9 6e9
+sp lin 276 0.5e9 6e9
 wrdata sparam_011.txt S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_3
 
 * code 100
@@ -65,7 +66,7 @@ alterparam b2 = 1
 alterparam b1 = 0
 alterparam b0 = 0
 reset
-sp lin 111 0.5e9 6e9
+sp lin 276 0.5e9 6e9
 wrdata sparam_100.txt S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_3
 
 * code 101
@@ -73,7 +74,7 @@ alterparam b2 = 1
 alterparam b1 = 0
 alterparam b0 = 1
 reset
-sp lin 111 0.5e9 6e9
+sp lin 276 0.5e9 6e9
 wrdata sparam_101.txt S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_3
 
 * code 110
@@ -81,7 +82,7 @@ alterparam b2 = 1
 alterparam b1 = 1
 alterparam b0 = 0
 reset
-sp lin 111 0.5e9 6e9
+sp lin 276 0.5e9 6e9
 wrdata sparam_110.txt S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_3
 
 * code 111
@@ -89,7 +90,7 @@ alterparam b2 = 1
 alterparam b1 = 1
 alterparam b0 = 1
 reset
-sp lin 111 0.5e9 6e9
+sp lin 276 0.5e9 6e9
 wrdata sparam_111.txt S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_3
 
 .endc

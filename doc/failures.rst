@@ -271,6 +271,14 @@ One-bench command failed in a fresh shell
    posts now run with the project's environment (``build/venv/bin/python``,
    built by ``make``) and the project's root on PYTHONPATH.
 
+Gain at 2.44 GHz read between two sweep points
+   The sparam deck swept 0.5 to 6 GHz in 50 MHz steps, so gain_db and
+   s11_db were interpolated between 2.40 and 2.45 GHz: 16.06 dB at tt
+   against 16.12 dB at 2.44 GHz itself (seen when the model bench, which ran
+   its own points at 2.42, 2.44 and 2.46 GHz, disagreed with it). The sweep
+   now steps by 20 MHz, which has 2.44 GHz on its grid, and the model bench
+   runs the same deck.
+
 Model
 -----
 
