@@ -306,7 +306,7 @@ Last drive window outside the trace
    now goes 20 ps past it.
 
 CI close to its 30 minutes
-   A clean clone took 28.4 minutes and 148 core-minutes, of which
+   A first clean clone took 28.4 minutes and 148 core-minutes, of which
    kick_drive took 72.8 (4.7 to 9.3 a corner, over the plan's 6). The benches
    other than the model took 1.6 times their core-minutes of the previous
    clean clone with no change to them, so most of the rise is the machine.
@@ -316,4 +316,5 @@ CI close to its 30 minutes
    steps, and the worst ring-downs moved by up to 3.7 ns (53.21 against
    49.51 ns at tt, code 111). The step stays at 12 ps. Cutting kick_drive's
    time needs a cheaper circuit (one amplifier and a stored reference
-   trace), which is not written yet.
+   trace), which is not written yet. The next clean clone, with only the
+   S-parameter grid changed, took 25.4 minutes and 131.5 core-minutes.

@@ -25,7 +25,7 @@ Lograd is a 2.4 GHz transmit power amplifier for the last stage of an IEEE 802.1
 
 ## Results
 
-The figures below come from one whole sign-off run in the work tree, `make signoff` (that is `signoff run signoff/lograd.toml`), over the nine corners of `signoff/lograd.toml`: the four locked ones (tt at 1.8 V and 27 C, ss_cold, ss_hot, ff_cold) and five crossings (each process with the opposite passive corner, and ff at 85 C and 1.62 V). lograd_core is simulated from its drawn layout, extracted by Magic with capacitance only and folded back into multi-finger devices, and every other block from its schematic. The model rows come from the Python model that the model bench fits at each corner from its own runs of the whole amplifier. The overdrive rows run at 1.62 and 1.98 V at every corner. 
+The figures below come from the sign-off that `.ci/run` made in a clean clone (`make check`, which runs `signoff run signoff/lograd.toml`), over the nine corners of `signoff/lograd.toml`: the four locked ones (tt at 1.8 V and 27 C, ss_cold, ss_hot, ff_cold) and five crossings (each process with the opposite passive corner, and ff at 85 C and 1.62 V). lograd_core is simulated from its drawn layout, extracted by Magic with capacitance only and folded back into multi-finger devices, and every other block from its schematic. The model rows come from the Python model that the model bench fits at each corner from its own runs of the whole amplifier. The overdrive rows run at 1.62 and 1.98 V at every corner. 
 | Figure | Specification | tt | Worst corner | Bench |
 |---|---|---|---|---|
 | Output P1dB, code 111 | at least 5 dBm | 10.28 dBm | 7.33 dBm, ff_cold | compression |
@@ -35,11 +35,11 @@ The figures below come from one whole sign-off run in the work tree, `make signo
 | Shift of P1dB with the reference at -35 dBm | at most 0.3 dB (project) | 0.04 dB | 0.19 dB, ff_cold | compression |
 | Transmit gain, code 111, -20 dBm | at least 10 dB | 16.13 dB | 10.93 dB, ss_cold | transmit |
 | Largest non-harmonic line at the antenna | at most -40 dBc (project) | | -83.2 dBc, ss_cold | transmit |
-| Small-signal gain at 2.44 GHz, code 111 | at least 10 dB | 16.06 dB | 10.63 dB, ss_cold | sparam |
-| Smallest gain step, 001 to 111 | at least 0.5 dB | | 1.18 dB, ff_hot_high_rc | sparam |
+| Small-signal gain at 2.44 GHz, code 111 | at least 10 dB | 16.12 dB | 10.68 dB, ss_cold | sparam |
+| Smallest gain step, 001 to 111 | at least 0.5 dB | 1.25 dB | 1.18 dB, ff_hot_high_rc | sparam |
 | Stability factor mu, 0.5 to 6 GHz, every code | above 1 | | 1.070, ff_cold | sparam |
 | Common-mode mu, 0.5 to 6 GHz, every code | above 1 (project) | | 1.045, ff_cold | sparam |
-| S11 at 2.44 GHz, code 111 | stretch, at most -10 dB | -12.44 dB | -8.79 dB, ff_cold_high_rc (unmet, stretch) | sparam |
+| S11 at 2.44 GHz, code 111 | stretch, at most -10 dB | -12.51 dB | -8.78 dB, ff_cold_high_rc (unmet, stretch) | sparam |
 | Replica gate overdrive | 22 to 46 mV | 39.7 mV (1.8 V) | **-55.1 mV, ff_cold_high_rc at 1.62 V (unmet)** | bias |
 | Replica gate overdrive, 30 mismatch samples | 22 to 46 mV | | **-62.7 mV, ff_cold at 1.62 V (unmet)** | bias |
 | Bias loop phase margin | at least 60 deg | | 63.1 deg, ff_cold_high_rc | loop |
@@ -86,19 +86,19 @@ These come from `make mismatch` (300 samples of the bias bench at ss_cold and ff
 
 ### CI time
 
-A clean clone of the commit before this README's last edit, with an empty HOME, passed `.ci/run` in 28.4 minutes on 8 cores: 64 tests, SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the amplifier with both circuit faults caught, and 148.0 core-minutes in 362 runs, faults not counted. The fault runs took 5.5 minutes of that, most of it the model bench again at every corner for the swapped-driver fault. `.ci/run` prints this table each time (`scripts/bench_minutes.py`).
+A clean clone of the commit before this README's last edit, with an empty HOME, passed `.ci/run` in 25.4 minutes on 8 cores: 72 tests, SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the amplifier with both circuit faults caught, and 131.5 core-minutes in 362 runs, faults not counted. The fault runs took 5 minutes of that, most of it the model bench again at every corner for the swapped-driver fault. `.ci/run` prints this table each time (`scripts/bench_minutes.py`).
 
 | Bench | Core-minutes a corner | Nine corners, samples included |
 |---|---|---|
-| kick_drive | 4.7 to 9.3 | 72.8 |
-| kick | 2.2 to 3.2 | 22.6 |
-| model | 1.7 to 2.6 | 20.5 |
-| compression | 1.6 to 2.5 | 18.5 |
-| bias (30 samples at two supplies at each locked corner) | 1.4 to 1.5 locked, 0.1 crossing | 6.3 |
-| transmit | 0.4 to 0.7 | 4.8 |
-| every other bench | under 0.25 | 2.5 |
+| kick_drive | 4.5 to 7.3 | 58.2 |
+| compression | 1.8 to 2.3 | 19.9 |
+| model | 1.7 to 2.5 | 19.5 |
+| kick | 1.8 to 2.2 | 17.9 |
+| bias (30 samples at two supplies at each locked corner) | 1.5 to 1.7 locked, 0.1 crossing | 6.8 |
+| transmit | 0.5 to 0.8 | 6.2 |
+| every other bench | under 0.25 | 3.0 |
 
-The same benches without the model took 127.5 core-minutes in this run against 80.9 in the clean-clone run of the last release, with no change to them, so the machine ran about 1.6 times slower. kick_drive is over the plan's 6 core-minutes a bench at eight corners in this run (3.6 to 5.7 in the last release's). Its step does not set its time: at 16 and 20 ps it took as long as at 12 ps, because ngspice's own step control governs (see the notes on design failures).
+The same benches without the model took about 112 core-minutes in this run against 80.9 in the clean-clone run of the last release, and 127.5 in an earlier clean clone of this one, with no change to them but the S-parameter grid, so the machine's speed varies by about 1.6 times between runs. kick_drive is over the plan's 6 core-minutes a bench at several corners (3.6 to 5.7 in the last release's run). Its step does not set its time: at 16 and 20 ps it took as long as at 12 ps, because ngspice's own step control governs (see the notes on design failures).
 
 ## Bench environment
 
