@@ -19,11 +19,12 @@ Xmatch rf_p rf_n gp gn vbias vss lograd_match_in
 Rsource_p rf_p 0 25
 Rsource_n rf_n 0 25
 
-* threshold probe: ten times one side's gate area, at the power devices' gate and drain,
-* both copied through buffers so that the probe loads nothing
+* threshold probe in a unit device's own instance (48 um in 12 fingers), because the kit's corner
+* threshold terms follow an instance's total width; mult=70 only scales its mismatch, to that of ten
+* times one side's gate area. Gate and drain are copied so that the probe loads nothing.
 Eprobe probe_d vss xcore.x1a.midp vss 1
 Eprobe_gate probe_g vss gp vss 1
-XMprobe probe_d probe_g vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3360 nf=840 ad=974.4 as=974.4 pd=7694 ps=7694
+XMprobe probe_d probe_g vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=48 nf=12 mult=70 ad=6.96 as=8.12 pd=51.48 ps=60.06
 
 * use Gear integration, because trapezoidal steps stalled for minutes in a mismatch sample at ff_cold
 .option method=gear

@@ -19,9 +19,10 @@ Rloadn feedn dn 140
 
 Xunit gp gn dp dn vdd vss lograd_unit
 
-* threshold probe, ten times one side's gate area in the units' fingers, drain held at the units'
-* common-source drain so that its threshold carries the same drain-induced lowering
-XMprobe probe_d gp vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=480 nf=120 ad=69.6 as=70.76 pd=514.8 ps=523.4
+* threshold probe in the unit's own instance, because the kit's corner threshold terms follow an
+* instance's total width; mult=10 only scales its mismatch. Its drain is held at the units'
+* common-source drain so that its threshold carries the same drain-induced lowering.
+XMprobe probe_d gp vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=48 nf=12 mult=10 ad=6.96 as=8.12 pd=51.48 ps=60.06
 Eprobe probe_d vss xunit.midp vss 1
 
 .control

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 AREA_KEYS = ("ad", "as", "pd", "ps")
+CARRIED_KEYS = ("w", "l", "nf") + AREA_KEYS
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9,
          "p": 1e-12, "f": 1e-15}
 
@@ -26,11 +27,15 @@ def parse_device(line):
         if not match:
             raise FoldError(f"unreadable parameter {field!r} in: {line}")
         parameters[match.group(1)] = float(match.group(2)) * SCALE[match.group(3)]
+    if "m" in parameters or parameters.get("nf", 1) != 1:
+        raise FoldError(f"device {name} is already folded or multiplied")
+    # refuse what the folded device would not carry, rather than drop it
+    dropped = sorted(set(parameters) - set(CARRIED_KEYS))
+    if dropped:
+        raise FoldError(f"device {name} has parameters that the fold does not carry: {', '.join(dropped)}")
     for key in ("w", "l") + AREA_KEYS:
         if key not in parameters:
             raise FoldError(f"device {name} has no {key}")
-    if parameters.get("nf", 1) != 1 or "m" in parameters:
-        raise FoldError(f"device {name} is already folded or multiplied")
     return name, drain, gate, source, body, model, parameters
 
 
