@@ -1,10 +1,13 @@
-Lograd device stress, code 111, 5.2 dBm at 2.44 GHz
+Lograd device stress, code 111, at the rated input
 .include ../cells/lograd_pa.spice
 .include board.spice
 
-* 10 dB past the input P1dB at tt (-4.8 dBm): 0.575 V a side is 5.2 dBm available
+* drive at the rated available input power; each 25 ohm half carries half the differential peak
+.param rated_dbm=5.2
+.param drive_dbm={rated_dbm}
+.param amplitude={0.5*sqrt(400*1e-3*pow(10, drive_dbm/10))}
 Xsupply vdd vss board_supply
-Xsource rf_p rf_n board_source amplitude=0.575 freq=2.44e9 rise=5n
+Xsource rf_p rf_n board_source amplitude={amplitude} freq=2.44e9 rise=5n
 Xantenna ant ant_rtn board_antenna
 Xcode0 code0 board_code level={vdd}
 Xcode1 code1 board_code level={vdd}
