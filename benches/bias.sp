@@ -9,10 +9,10 @@ Xsupply vdd vss board_supply
 Ven en_drive 0 pwl(0 0 100n 0 101n {vdd})
 Ren en_drive en 1k
 
-* bias and core, cascode gates and drains at vdd, the bias fed through a meter
+* bias and core, drains at vdd, cascode gates at vcas, the bias fed through a meter
 Vmeter vdd vdd_bias 0
-Xbias en rep_g rep_d vbias vdd_bias vss lograd_bias
-Xcore gp gn vdd vdd vdd vdd vdd rep_g rep_d vdd vss lograd_core
+Xbias en rep_g rep_d vbias vcas rep_cas vdd_bias vss lograd_bias
+Xcore gp gn vdd vdd vcas vcas vcas rep_g rep_d rep_cas vdd vss lograd_core
 
 * input match with the source halves at rest, so vbias carries its real load
 Xmatch rf_p rf_n gp gn vbias vss lograd_match_in
@@ -30,7 +30,7 @@ XMprobe probe_d probe_g vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3360 nf=840 ad=
 
 .control
 set num_threads=1
-save v(gp) v(rep_d) v(vss) i(vmeter) @m.xmprobe.msky130_fd_pr__nfet_01v8[vth]
+save v(gp) v(rep_d) v(vss) v(vcas) v(rep_cas) v(xcore.rep_mid) v(xcore.x1a.midp) i(vmeter) @m.xmprobe.msky130_fd_pr__nfet_01v8[vth]
 tran 10n 15u
 let last = length(time) - 1
 let vth = @m.xmprobe.msky130_fd_pr__nfet_01v8[vth]
@@ -42,5 +42,15 @@ let ibias_ma = 1000*i(vmeter)[last]
 let rep_d_v = v(rep_d)[last] - v(vss)[last]
 echo "ibias_ma = $&ibias_ma"
 echo "rep_d_v = $&rep_d_v"
+
+* cascode levels, and the replica's midp against a unit's
+let vcas_v = v(vcas)[last] - v(vss)[last]
+let rep_cas_v = v(rep_cas)[last] - v(vss)[last]
+let rep_mid_v = v(xcore.rep_mid)[last] - v(vss)[last]
+let unit_mid_v = v(xcore.x1a.midp)[last] - v(vss)[last]
+echo "vcas_v = $&vcas_v"
+echo "rep_cas_v = $&rep_cas_v"
+echo "rep_mid_v = $&rep_mid_v"
+echo "unit_mid_v = $&unit_mid_v"
 .endc
 .end

@@ -22,7 +22,7 @@ Vcas1 cas1 vss dc {vdd}
 Vcas2 cas2 vss dc {vdd}
 Vcas4 cas4 vss dc {vdd}
 
-Xcore gp gn dp dn cas1 cas2 cas4 rep_g rep_d vdd vss lograd_core
+Xcore gp gn dp dn cas1 cas2 cas4 rep_g rep_d cas1 vdd vss lograd_core
 
 * threshold probe, ten times one side's gate area in the units' fingers, its gate and
 * drain copied from the core so that the probe loads nothing

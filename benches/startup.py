@@ -30,10 +30,34 @@ def event(time, gate, threshold, name, start, stop, origin):
     return settle * 1e6
 
 
+def rise_time(time, value, start, stop, fraction=0.9):
+    """First time after start at which a trace reaches a fraction of its value at stop"""
+    final = np.interp(stop, time, value)
+    above = np.nonzero((time >= start) & (time <= stop) & (value >= fraction * final))[0]
+    return time[above[0]] if above.size else float("nan")
+
+
+def order(time, columns, name, start, stop):
+    """Print when the cascode levels and the replica gate rise, and the peak supply current"""
+    level, replica_level, replica_gate, current = columns
+    rises = {label: rise_time(time, trace, start, stop) for label, trace in
+             (("vcas", level), ("rep_cas", replica_level), ("rep_g", replica_gate))}
+    for label, moment in rises.items():
+        print(f"startup: {name} {label} reaches 90 % at {(moment - start)*1e6:.3f} us")
+    window = (time >= start) & (time <= stop)
+    peak_ma = 1e3 * float(np.max(current[window]))
+    print(f"startup: {name} peak supply current {peak_ma:.2f} mA")
+    print(f"peak_supply_ma = {peak_ma:.3f}")
+    print(f"rep_g_after_rep_cas_us = {(rises['rep_g'] - rises['rep_cas'])*1e6:.4f}")
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     time, gate = read_trace(folder / "startup.dat", column=1)
     _, threshold = read_trace(folder / "startup.dat", column=3)
+    columns = [read_trace(folder / "startup.dat", column=index)[1] for index in (5, 7, 9, 11)]
+    order(time, columns, "power-up", 0.0, SLEEP)
+    order(time, columns, "wake-up", WAKE, time[-1])
     try:
         power_up = event(time, gate, threshold, "power-up", RAMP_END, SLEEP, 0.0)
         check_off(time, gate, WAKE - 1e-6, WAKE, OFF_LEVEL)

@@ -23,9 +23,9 @@ Rcode2 code_drive code2 1k
 * amplifier with the inputs on 25 ohm and the antenna on the board, its blocks placed here as
 * in lograd_pa so that the probe below can reach the drawn core's midp by its schematic name
 Xmatch_in rf_p rf_n gp gn vbias vss lograd_match_in
-Xcore gp gn dp dn cas1 cas2 cas4 rep_g rep_d vdd vss lograd_core
-Xbias en rep_g rep_d vbias vdd vss lograd_bias
-Xswitch code0 code1 code2 cas1 cas2 cas4 en vdd vss lograd_switch
+Xcore gp gn dp dn cas1 cas2 cas4 rep_g rep_d rep_cas vdd vss lograd_core
+Xbias en rep_g rep_d vbias vcas rep_cas vdd vss lograd_bias
+Xswitch code0 code1 code2 cas1 cas2 cas4 en vcas vdd vss lograd_switch
 Xmatch_out dp dn ant ant_rtn vdd vss lograd_match_out
 Rsource_p rf_p 0 25
 Rsource_n rf_n 0 25
@@ -42,10 +42,14 @@ XMprobe probe_d probe_g vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3360 nf=840 ad=
 
 .control
 set num_threads=1
-save v(gp) v(vss) @m.xmprobe.msky130_fd_pr__nfet_01v8[vth]
+save v(gp) v(vss) @m.xmprobe.msky130_fd_pr__nfet_01v8[vth] v(vcas) v(rep_cas) v(rep_g) i(l.xvdd.lwire)
 tran 5n 35u 0 5n
 let gate = v(gp) - v(vss)
 let vth = @m.xmprobe.msky130_fd_pr__nfet_01v8[vth]
-wrdata startup.dat gate vth
+let level = v(vcas) - v(vss)
+let replica_level = v(rep_cas) - v(vss)
+let replica_gate = v(rep_g) - v(vss)
+let supply_current = i(l.xvdd.lwire)
+wrdata startup.dat gate vth level replica_level replica_gate supply_current
 .endc
 .end

@@ -5,7 +5,7 @@ Lograd segment switch, a short pass through 000 and a held 000
 
 * supply, and the core's cascode gates as the lines' load
 Xsupply vdd vss board_supply
-Xcore vss vss vdd vdd cas1 cas2 cas4 vss rep_d vdd vss lograd_core
+Xcore vss vss vdd vdd cas1 cas2 cas4 vss rep_d vdd vdd vss lograd_core
 Rrep rep_d vdd 10k
 
 * code 111, a 0.5 us pass through 000 at 2 us, then 000 held from 5 us
@@ -13,7 +13,7 @@ Vcode code_drive 0 pwl(0 {vdd} 2u {vdd} 2.001u 0 2.5u 0 2.501u {vdd} 5u {vdd} 5.
 Rcode0 code_drive code0 1k
 Rcode1 code_drive code1 1k
 Rcode2 code_drive code2 1k
-Xswitch code0 code1 code2 cas1 cas2 cas4 en vdd vss lograd_switch
+Xswitch code0 code1 code2 cas1 cas2 cas4 en vdd vdd vss lograd_switch
 
 * use Gear integration, because trapezoidal steps stalled for minutes in a mismatch sample at ff_cold
 .option method=gear

@@ -1,6 +1,6 @@
 * Lograd replica bias
 
-.subckt lograd_bias en rep_g rep_d vbias vdd vss
+.subckt lograd_bias en rep_g rep_d vbias vcas rep_cas vdd vss
 
 * enable inverter, minimum size because it drives only the switch gates
 XMeninp enb en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -71,10 +71,10 @@ XRsg10 xrsg9 xrsg10 vss sky130_fd_pr__res_high_po w=0.7 l=100
 XRsg11 xrsg10 vss vss sky130_fd_pr__res_high_po w=0.7 l=59.54
 
 * knee, half the replica in the replica's 4 um fingers, under a cascode copy at the replica's
-* width ratio so that its drain sits at rep_mid and follows vdd like the replica. Its mismatch
+* width ratio. Its gate is on the replica's cascode level, so that its drain sits at rep_mid. Its mismatch
 * enters one for one; 84 um is what the 2.2 mA budget leaves.
 XMknee knee_d vg vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=84 nf=21 ad=24.36 as=24.36 pd=180.18 ps=180.18
-XMknee_c knee_t vdd knee_d vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=140.0 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12
+XMknee_c knee_t rep_cas knee_d vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=140.0 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12
 XMpk0 knee_t pg vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=11 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
 XMpk1 knee_t pg vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=11 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
 XMpk2 knee_t pg vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=11 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
@@ -162,5 +162,44 @@ XMoffv vg enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd
 XMoffp pg en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMoffpb pb en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMoffs sum_a en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Cascode gate level
+
+* The enabled cascode gates sit at vcas, referred to vss: the Vgs of a cascode finger at the
+* units' peak current density (about 40 uA/um), plus the common-source Vdsat at the peak, plus
+* 50 mV. Each level is a diode-connected g5v0d10v5 finger over a poly resistor that drops the
+* Vdsat and the margin. The lines and the replica have separate stacks, so a code step's charge
+* sharing on vcas never reaches rep_cas, and the unloaded rep_cas is up before the replica loop acts.
+
+* set the stacks' current from a threshold over a poly resistor, because the bias line follows
+* vdd and the replica's current follows the quiescent density
+XMcas_r1 cas_b cas_a vss vss sky130_fd_pr__nfet_01v8 l=1 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMcas_r2 cas_pg cas_b cas_a vss sky130_fd_pr__nfet_01v8 l=1 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XRcas_r cas_a vss vss sky130_fd_pr__res_high_po w=1 l=95
+XMcas_pb cas_b cas_pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMcas_pd cas_pg cas_pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* start the threshold loop from the bias line, a trickle of about 0.2 uA
+XMcas_start cas_pg nb vss vss sky130_fd_pr__nfet_01v8 l=8 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* line level, twice the reference current, with a reservoir for the lines' charge sharing.
+* The lvt feeds are wide so that where the target lies above vdd the level stays near vdd.
+XMcas_pa0 vcas cas_pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMcas_pa1 vcas cas_pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMcas_da vcas vcas cas_sa vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRcas_a cas_sa vss vss sky130_fd_pr__res_high_po w=1 l=16
+XCcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
+* replica level, for the replica's and the knee's cascode gates
+XMcas_pr0 rep_cas cas_pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMcas_pr1 rep_cas cas_pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMcas_dr rep_cas rep_cas cas_sr vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRcas_sr cas_sr vss vss sky130_fd_pr__res_high_po w=1 l=16
+XCrep_cas rep_cas vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* switch the levels off with en low
+XMoffcp cas_pg en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMoffca vcas enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMoffcr rep_cas enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends lograd_bias

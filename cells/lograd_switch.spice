@@ -1,24 +1,24 @@
 * Lograd segment switch
 
-.subckt lograd_switch code0 code1 code2 cas1 cas2 cas4 en vdd vss
+.subckt lograd_switch code0 code1 code2 cas1 cas2 cas4 en vcas vdd vss
 
 * buffer code0 onto the one-unit cascode gates
 * small first stage for the 1 kohm pin source, 2 um driver charges its line in under 100 ns
 XMi0p code0_b code0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMi0n code0_b code0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMd1p cas1 code0_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMd1p cas1 code0_b vcas vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMd1n cas1 code0_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * buffer code1 onto the two-unit cascode gates
 XMi1p code1_b code1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMi1n code1_b code1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMd2p cas2 code1_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMd2p cas2 code1_b vcas vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMd2n cas2 code1_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * buffer code2 onto the four-unit cascode gates
 XMi2p code2_b code2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMi2n code2_b code2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMd4p cas4 code2_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMd4p cas4 code2_b vcas vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMd4n cas4 code2_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bypass the cascode gate lines, about 11 times the units' peak gate capacitance
