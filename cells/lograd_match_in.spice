@@ -7,9 +7,9 @@
 XCp rf_p ip sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
 XCn rf_n in sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
 
-* gate stability resistors, 12 ohm
-XRp ip gp sky130_fd_pr__res_generic_po w=4 l=1
-XRn in gn sky130_fd_pr__res_generic_po w=4 l=1
+* gate stability resistors, 6 ohm
+XRp ip gp sky130_fd_pr__res_generic_po w=4 l=0.5
+XRn in gn sky130_fd_pr__res_generic_po w=4 l=0.5
 
 * shunt coil across the gates, 2 x 3.8 nH, tunes 0.55 pF a side (gates, Miller and wire)
 XLp gp ctap coil l=3.8n

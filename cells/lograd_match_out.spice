@@ -28,11 +28,12 @@ XCs2 sdec vss sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
 XCbp dp ba sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
 XCbn dn bb sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
 
-* lattice balun, 270 ohm differential to 50 ohm, ground side on the antenna return
-XLa ba bj coil l=8.214n
-XCb bb bj sky130_fd_pr__cap_mim_m3_1 w=15.94 l=15.94
-XCa ba ant_rtn sky130_fd_pr__cap_mim_m3_1 w=15.71 l=15.71
-XLb bb ant_rtn coil l=8.457n
+* lattice balun, 470 ohm differential to 50 ohm, ground side on the antenna return.
+* The load was raised from 270 ohm with the cascode level in place, for gain at ss_hot.
+XLa ba bj coil l=10.834n
+XCb bb bj sky130_fd_pr__cap_mim_m3_1 w=13.88 l=13.88
+XCa ba ant_rtn sky130_fd_pr__cap_mim_m3_1 w=13.68 l=13.68
+XLb bb ant_rtn coil l=11.155n
 
 * series capacitor, 2.27 pF, cancels the two antenna bond wires
 XCo bj ant sky130_fd_pr__cap_mim_m3_1 w=33.53 l=33.53

@@ -119,6 +119,7 @@ Every bench places the amplifier in the same package and board, described in `be
 | Supply | 1 V | 1.8 V (1.62 to 1.98 V) | The kit's core supply. The cascodes are g5v0d10v5 devices, so each drain can swing near twice the supply. |
 | Power control | Switch devices in the power path | The segments' cascode gates are switched, and every common-source gate stays on the input | The input capacitance and the input match change little with the code. |
 | Bias | A diode fed through a resistor | A replica stack regulated by an amplifier, fed from a reference of MOS devices only | A reference of the form V/R moves with the poly resistors by about 14 %, independently of the transistors. The knee candidate biases its extractor from one poly resistor, but its output moves by only -1.25 and +0.5 mV at tt for a resistor 14 % off. |
+| Cascode gates | At the supply | Enabled at vcas, a level referred to vss from the bias block: a cascode finger's Vgs at the peak current density plus the common-source Vdsat and 50 mV, or the supply where that lies above it | With the gate at vdd the cascode reaches its knee first at ff_cold, so the compression there was the cascode's and not the supply's. The lower gate leaves the common-source device just saturated at the trough, which lifts the PAE at P1dB at ff_cold by about 4 points and lowers the DC power at tt. |
 | Networks | Board parts and the kit's spiral models | Lumped coils with a Q of 10 on chip, kit capacitors and resistors | The whole amplifier is one block for the radio's designers. |
 | Output return | Shared ground | The antenna returns on its own pad (`ant_rtn`) | The output current stays out of the vss bond wire. |
 | Common mode | Not treated | A series trap at the input coil's centre tap and a resistive damper between the drains | The stage has no tail and the lattice balun is nearly open to the common mode, so the common mode has the full gain of the stage. |
