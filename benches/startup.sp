@@ -49,7 +49,7 @@ let vth = @m.xmprobe.msky130_fd_pr__nfet_01v8[vth]
 let level = v(vcas) - v(vss)
 let replica_level = v(rep_cas) - v(vss)
 let replica_gate = v(rep_g) - v(vss)
-let supply_current = i(l.xvdd.lwire)
+let supply_current = -i(l.xvdd.lwire)
 wrdata startup.dat gate vth level replica_level replica_gate supply_current
 .endc
 .end

@@ -179,8 +179,8 @@ XRcas_r cas_a vss vss sky130_fd_pr__res_high_po w=1 l=95
 XMcas_pb cas_b cas_pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMcas_pd cas_pg cas_pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* start the threshold loop from the bias line, a trickle of about 0.2 uA
-XMcas_start cas_pg nb vss vss sky130_fd_pr__nfet_01v8 l=8 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* start the threshold loop from the bias line, a trickle of about 1 uA
+XMcas_start cas_pg nb vss vss sky130_fd_pr__nfet_01v8 l=2 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * line level, twice the reference current, with a reservoir for the lines' charge sharing.
 * The lvt feeds are wide so that where the target lies above vdd the level stays near vdd.
@@ -196,6 +196,13 @@ XMcas_pr1 rep_cas cas_pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=40 nf=1 ad=11
 XMcas_dr rep_cas rep_cas cas_sr vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRcas_sr cas_sr vss vss sky130_fd_pr__res_high_po w=1 l=16
 XCrep_cas rep_cas vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* hold the replica gate low until rep_cas is up. Without the replica's cascode the loop would
+* drive rep_g to its rail and the units would draw tens of mA when the lines came up. The sense
+* inverter is skewed up so that it lets go near 1 V.
+XMcas_hp cas_hold vcas vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMcas_hn cas_hold vcas vss vss sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMcas_hold rep_g cas_hold vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * switch the levels off with en low
 XMoffcp cas_pg en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
