@@ -197,11 +197,15 @@ XMcas_dr rep_cas rep_cas cas_sr vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 nf=1 
 XRcas_sr cas_sr vss vss sky130_fd_pr__res_high_po w=1 l=16
 XCrep_cas rep_cas vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* hold the replica gate low until rep_cas is up. Without the replica's cascode the loop would
-* drive rep_g to its rail and the units would draw tens of mA when the lines came up. The sense
-* inverter is skewed up so that it lets go near 1 V.
+* hold the replica gate low until vcas is up, so that the units never see a full vbias while
+* their lines rise. The sense inverter is skewed up and lets go near 1 V. It then latches, because
+* a code step's charge sharing dips vcas by up to 0.5 V, and only vcas falling to vss with en
+* low overpowers the latch.
 XMcas_hp cas_hold vcas vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMcas_hn cas_hold vcas vss vss sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMcas_op cas_ok cas_hold vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcas_on cas_ok cas_hold vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMcas_latch cas_hold cas_ok vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMcas_hold rep_g cas_hold vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * switch the levels off with en low
