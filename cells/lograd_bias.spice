@@ -179,22 +179,22 @@ XRcas_r cas_a vss vss sky130_fd_pr__res_high_po w=1 l=95
 XMcas_pb cas_b cas_pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMcas_pd cas_pg cas_pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* start the threshold loop from the bias line, a trickle of about 1 uA
-XMcas_start cas_pg nb vss vss sky130_fd_pr__nfet_01v8 l=2 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* start the threshold loop from the bias line, a trickle of about 0.5 uA
+XMcas_start cas_pg nb vss vss sky130_fd_pr__nfet_01v8 l=4 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * line level, twice the reference current, with a reservoir for the lines' charge sharing.
 * The lvt feeds are wide so that where the target lies above vdd the level stays near vdd.
 XMcas_pa0 vcas cas_pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMcas_pa1 vcas cas_pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMcas_da vcas vcas cas_sa vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRcas_a cas_sa vss vss sky130_fd_pr__res_high_po w=1 l=16
+XRcas_a cas_sa vss vss sky130_fd_pr__res_high_po w=1 l=14
 XCcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * replica level, for the replica's and the knee's cascode gates
 XMcas_pr0 rep_cas cas_pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMcas_pr1 rep_cas cas_pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMcas_dr rep_cas rep_cas cas_sr vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRcas_sr cas_sr vss vss sky130_fd_pr__res_high_po w=1 l=16
+XRcas_sr cas_sr vss vss sky130_fd_pr__res_high_po w=1 l=14
 XCrep_cas rep_cas vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * hold the replica gate low until vcas is up, so that the units never see a full vbias while
