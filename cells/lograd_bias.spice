@@ -170,9 +170,11 @@ XMoffs sum_a en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 
 * 50 mV. Each level is a diode-connected g5v0d10v5 finger over a poly resistor that drops the
 * Vdsat and the margin. The lines and the replica have separate stacks, so a code step's charge
 * sharing on vcas never reaches rep_cas, and the unloaded rep_cas is up before the replica loop acts.
+* Where the target lies above vdd (ss at 1.62 V) the level stops about 0.1 V below vdd.
 
 * set the stacks' current from a threshold over a poly resistor, because the bias line follows
-* vdd and the replica's current follows the quiescent density
+* vdd and the replica's current follows the quiescent density. The 40 um pair runs near its
+* threshold, and 95 um of poly (about 30 kohm) gives about 20 uA.
 XMcas_r1 cas_b cas_a vss vss sky130_fd_pr__nfet_01v8 l=1 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMcas_r2 cas_pg cas_b cas_a vss sky130_fd_pr__nfet_01v8 l=1 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XRcas_r cas_a vss vss sky130_fd_pr__res_high_po w=1 l=95
@@ -182,15 +184,17 @@ XMcas_pd cas_pg cas_pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=40 nf=1 ad=11.6
 * start the threshold loop from the bias line, a trickle of about 0.5 uA
 XMcas_start cas_pg nb vss vss sky130_fd_pr__nfet_01v8 l=4 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* line level, twice the reference current, with a reservoir for the lines' charge sharing.
-* The lvt feeds are wide so that where the target lies above vdd the level stays near vdd.
+* line level. Two 40/1 lvt feeds give 40 uA, the peak density in one 1 um finger, and stay
+* saturated close to vdd. 14 um of poly (about 4.5 kohm) drops the Vdsat and the margin, 0.18 V.
+* The 10 pF reservoir holds a code step's dip to about 0.5 V.
 XMcas_pa0 vcas cas_pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMcas_pa1 vcas cas_pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMcas_da vcas vcas cas_sa vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRcas_a cas_sa vss vss sky130_fd_pr__res_high_po w=1 l=14
 XCcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
-* replica level, for the replica's and the knee's cascode gates
+* replica level, a copy of the line level for the replica's and the knee's cascode gates.
+* Its 0.8 pF only filters, so it rises within about 0.1 us of en.
 XMcas_pr0 rep_cas cas_pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMcas_pr1 rep_cas cas_pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMcas_dr rep_cas rep_cas cas_sr vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -200,7 +204,8 @@ XCrep_cas rep_cas vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * hold the replica gate low until vcas is up, so that the units never see a full vbias while
 * their lines rise. The sense inverter is skewed up and lets go near 1 V. It then latches, because
 * a code step's charge sharing dips vcas by up to 0.5 V, and only vcas falling to vss with en
-* low overpowers the latch.
+* low overpowers the latch. A 4 um pfet against a 0.42/1 nfet sets the high threshold, and the
+* 0.42 um latch device is weak enough for that pfet to reset it.
 XMcas_hp cas_hold vcas vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMcas_hn cas_hold vcas vss vss sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMcas_op cas_ok cas_hold vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -208,7 +213,7 @@ XMcas_on cas_ok cas_hold vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.
 XMcas_latch cas_hold cas_ok vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMcas_hold rep_g cas_hold vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* switch the levels off with en low
+* switch the levels off with en low, 2 um like the block's other pull-downs
 XMoffcp cas_pg en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMoffca vcas enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMoffcr rep_cas enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
