@@ -12,7 +12,7 @@ Ren en_drive en 1k
 * bias and core, drains at vdd, cascode gates at vcas, the bias fed through a meter
 Vmeter vdd vdd_bias 0
 Xbias en rep_g rep_d vbias vcas rep_cas vdd_bias vss lograd_bias
-Xcore gp gn vdd vdd vcas vcas vcas rep_g rep_d rep_cas vdd vss lograd_core
+Xcore gp gn vdd vdd vcas vcas vcas rep_g rep_d rep_cas vss lograd_core
 
 * input match with the source halves at rest, so vbias carries its real load
 Xmatch rf_p rf_n gp gn vbias vss lograd_match_in

@@ -22,7 +22,7 @@ Vcas1 cas1 vss dc {vdd}
 Vcas2 cas2 vss dc {vdd}
 Vcas4 cas4 vss dc {vdd}
 
-Xcore gp gn dp dn cas1 cas2 cas4 rep_g rep_d cas1 vdd vss lograd_core
+Xcore gp gn dp dn cas1 cas2 cas4 rep_g rep_d cas1 vss lograd_core
 
 * threshold probe in a unit device's own instance (48 um in 12 fingers), because the kit's corner
 * threshold terms follow an instance's total width; mult=70 only scales its mismatch, to that of ten

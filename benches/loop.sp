@@ -13,7 +13,7 @@ Ren en_drive en 1k
 
 * bias and core, loop opened at the replica gate
 Xbias en gate_amp rep_d vbias vcas rep_cas vdd vss lograd_bias
-Xcore gp gn vdd vdd vcas vcas vcas gate_rep rep_d rep_cas vdd vss lograd_core
+Xcore gp gn vdd vdd vcas vcas vcas gate_rep rep_d rep_cas vss lograd_core
 
 * input match with the source halves at rest, so vbias carries its real load
 Xmatch rf_p rf_n gp gn vbias vss lograd_match_in

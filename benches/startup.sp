@@ -23,7 +23,7 @@ Rcode2 code_drive code2 1k
 * amplifier with the inputs on 25 ohm and the antenna on the board, its blocks placed here as
 * in lograd_pa so that the probe below can reach the drawn core's midp by its schematic name
 Xmatch_in rf_p rf_n gp gn vbias vss lograd_match_in
-Xcore gp gn dp dn cas1 cas2 cas4 rep_g rep_d rep_cas vdd vss lograd_core
+Xcore gp gn dp dn cas1 cas2 cas4 rep_g rep_d rep_cas vss lograd_core
 Xbias en rep_g rep_d vbias vcas rep_cas vdd vss lograd_bias
 Xswitch code0 code1 code2 cas1 cas2 cas4 en vcas vdd vss lograd_switch
 Xmatch_out dp dn ant ant_rtn vdd vss lograd_match_out

@@ -5,7 +5,7 @@ Lograd segment switch, a short pass through 000 and a held 000
 
 * supply, and the core's cascode gates as the lines' load
 Xsupply vdd vss board_supply
-Xcore vss vss vdd vdd cas1 cas2 cas4 vss rep_d vdd vdd vss lograd_core
+Xcore vss vss vdd vdd cas1 cas2 cas4 vss rep_d vdd vss lograd_core
 Rrep rep_d vdd 10k
 
 * code 111, a 0.5 us pass through 000 at 2 us, then 000 held from 5 us

@@ -1,7 +1,7 @@
 * Lograd segmented core
 .include lograd_unit.spice
 
-.subckt lograd_core gp gn dp dn cas1 cas2 cas4 rep_g rep_d rep_cas vdd vss
+.subckt lograd_core gp gn dp dn cas1 cas2 cas4 rep_g rep_d rep_cas vss
 
 * segment of one unit
 X1a gp gn dp dn cas1 vss lograd_unit

@@ -3,9 +3,10 @@
 
 .subckt lograd_match_out dp dn ant ant_rtn vdd vss
 
-* drain chokes, 7.0 nH, tune 0.39 pF of drain capacitance and the damper's 0.155 pF a side
-XLcp dp sup coil l=7.0n
-XLcn dn sup coil l=7.0n
+* drain chokes, 6.5 nH, tune the drain capacitance of the 100 um cascodes and the damper's 0.155 pF
+* a side; 6.5 nH holds the output loss under 1.6 dB at every corner with the 300 ohm load
+XLcp dp sup coil l=6.5n
+XLcn dn sup coil l=6.5n
 
 * common-mode damper at the drains. The midpoint is a virtual ground for the differential
 * mode, which sees only the capacitors, and the drains' common mode, which the balun passes
@@ -28,12 +29,12 @@ XCs2 sdec vss sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
 XCbp dp ba sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
 XCbn dn bb sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
 
-* lattice balun, 470 ohm differential to 50 ohm, ground side on the antenna return.
-* The load was raised from 270 ohm with the cascode level in place, for gain at ss_hot.
-XLa ba bj coil l=10.834n
-XCb bb bj sky130_fd_pr__cap_mim_m3_1 w=13.88 l=13.88
-XCa ba ant_rtn sky130_fd_pr__cap_mim_m3_1 w=13.68 l=13.68
-XLb bb ant_rtn coil l=11.155n
+* lattice balun, 300 ohm differential to 50 ohm, ground side on the antenna return. A higher
+* load buys gain at ss_hot but the chokes' loss grows with it (1.6 dB at 330 ohm, ff_cold).
+XLa ba bj coil l=8.658n
+XCb bb bj sky130_fd_pr__cap_mim_m3_1 w=15.53 l=15.53
+XCa ba ant_rtn sky130_fd_pr__cap_mim_m3_1 w=15.3 l=15.3
+XLb bb ant_rtn coil l=8.914n
 
 * series capacitor, 2.27 pF, cancels the two antenna bond wires
 XCo bj ant sky130_fd_pr__cap_mim_m3_1 w=33.53 l=33.53
