@@ -1,6 +1,12 @@
 * Lograd replica bias
 
 .subckt lograd_bias en rep_g rep_d vbias vdd vss
+Xloops en rep_g rep_d vbias rep_d sum_x sum_x knee_t knee_t vdd vss lograd_bias_open
+.ends lograd_bias
+
+* The three loops' gate nodes are ports here, so that a loop bench can open each of them at its
+* gate. lograd_bias above closes them.
+.subckt lograd_bias_open en rep_g rep_d vbias amp_in sum_x sum_in knee_t fol_in vdd vss
 
 * enable inverter, minimum size because it drives only the switch gates
 XMeninp enb en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -35,13 +41,17 @@ XMb vb vb vss vss sky130_fd_pr__nfet_01v8 l=4 w=9.78 nf=4 ad=2.836 as=2.836 pd=2
 * PTAT part of the knee gate; the wide l=2 pair and l=8 loads keep its offset, which the network
 * multiplies by two, near 0.6 mV. The output stage is a wide pfet because the pfet threshold is near 1.05 V.
 XMsum_p sum_a va sum_t vss sky130_fd_pr__nfet_01v8 l=2 w=345.42 nf=6 ad=100.172 as=100.172 pd=694.32 ps=694.32
-XMsum_n sum_b sum_x sum_t vss sky130_fd_pr__nfet_01v8 l=2 w=60 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMsum_n sum_b sum_in sum_t vss sky130_fd_pr__nfet_01v8 l=2 w=60 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XMsum_tail sum_t nb vss vss sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMsum_ld sum_b sum_b vdd vdd sky130_fd_pr__pfet_01v8 l=8 w=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMsum_lo sum_a sum_b vdd vdd sky130_fd_pr__pfet_01v8 l=8 w=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMsum_out vg sum_a vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMsum_sink vg nb vss vss sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCsum vg sum_a sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* Miller compensation, 3.2 pF with about 10 kohm in series. The mirror's l=8 loads put a pole near
+* 8 MHz, so the crossing is held near 2 to 4 MHz, and the resistor, about twice 1/gm of the output
+* stage, turns the Miller zero into a left-half-plane one (66 to 88 deg over corners).
+XCsum vg sum_z sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+XRsum sum_z sum_a vss sky130_fd_pr__res_high_po w=0.35 l=10
 
 * summing network of 100 um x 0.7 um poly units, ratios only: vg = 1 + Rf/Rb + Rf/Rg times the
 * input less Rf/Rb times vb. The capacitor across Rf cancels the pole of the pair's gate at sum_x.
@@ -93,14 +103,16 @@ XMpk14 knee_t pg vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=11 nf=1 ad=3.19 as=3.19 p
 XMpk15 knee_t pg vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=11 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
 
 * mirror gate follower. The knee's drain must sit above 0.75 V, which a pmos diode cannot give at
-* 1.62 V, so the mirror gate is taken from it through a follower. The RC on knee_t damps the loop.
-XMfol vdd knee_t pg vss sky130_fd_pr__nfet_01v8 l=1 w=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 1.62 V, so the mirror gate is taken from it through a follower. The follower's pole at pg lies
+* near 50 MHz, so 16 pF on knee_t sets the crossing at 17 to 48 MHz, and the resistor's zero near
+* 100 MHz returns the phase that the pole takes (63 to 81 deg over corners).
+XMfol vdd fol_in pg vss sky130_fd_pr__nfet_01v8 l=1 w=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMfol_sink pg nb vss vss sky130_fd_pr__nfet_01v8 l=1 w=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XRdamp knee_t knee_z sky130_fd_pr__res_generic_po w=2 l=2
-XCdamp knee_z vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XRdamp knee_t knee_z sky130_fd_pr__res_generic_po w=2 l=4
+XCdamp knee_z vss sky130_fd_pr__cap_mim_m3_1 w=90 l=90
 
 * replica feed, twice the knee branch, so the replica gets the knee's current density. 11/1 units
-* share the knee branch's gate; the capacitor lowers the replica loop's crossing (74 to 79 degrees).
+* share the knee branch's gate; the capacitor lowers the replica loop's crossing (77 to 83 deg).
 XMpo0 rep_d pg vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=11 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
 XMpo1 rep_d pg vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=11 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
 XMpo2 rep_d pg vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=11 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
@@ -144,7 +156,7 @@ XRdiv2b vdiv2 vss vss sky130_fd_pr__res_high_po w=0.35 l=20
 * replica amplifier, nmos pair at 0.6 vdd, tail about 28 uA from the bias line. The Miller
 * capacitor around the replica compensates the loop.
 XMtail tail nb vss vss sky130_fd_pr__nfet_01v8 l=1 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMinp ota_d rep_d tail vss sky130_fd_pr__nfet_01v8 l=0.5 w=20 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+XMinp ota_d amp_in tail vss sky130_fd_pr__nfet_01v8 l=0.5 w=20 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 XMinn rep_g vref tail vss sky130_fd_pr__nfet_01v8 l=0.5 w=20 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 XMldd ota_d ota_d vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMldo rep_g ota_d vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
@@ -163,4 +175,4 @@ XMoffp pg en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=
 XMoffpb pb en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMoffs sum_a en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-.ends lograd_bias
+.ends lograd_bias_open
