@@ -37,10 +37,10 @@ XMpbb4 vb pb vdd vdd sky130_fd_pr__pfet_01v8 l=8 w=20 nf=1 ad=5.8 as=5.8 pd=40.5
 XMpbb5 vb pb vdd vdd sky130_fd_pr__pfet_01v8 l=8 w=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMb vb vb vss vss sky130_fd_pr__nfet_01v8 l=4 w=9.78 nf=4 ad=2.836 as=2.836 pd=21.88 ps=21.88
 
-* summing amplifier. The pair is 5.76:1 in weak inversion, so its built-in offset supplies the
+* summing amplifier. The pair is 5.35:1 in weak inversion, so its built-in offset supplies the
 * PTAT part of the knee gate; the wide l=2 pair and l=8 loads keep its offset, which the network
 * multiplies by two, near 0.6 mV. The output stage is a wide pfet because the pfet threshold is near 1.05 V.
-XMsum_p sum_a va sum_t vss sky130_fd_pr__nfet_01v8 l=2 w=345.42 nf=6 ad=100.172 as=100.172 pd=694.32 ps=694.32
+XMsum_p sum_a va sum_t vss sky130_fd_pr__nfet_01v8 l=2 w=321.2 nf=6 ad=93.15 as=93.15 pd=645.8 ps=645.8
 XMsum_n sum_b sum_in sum_t vss sky130_fd_pr__nfet_01v8 l=2 w=60 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XMsum_tail sum_t nb vss vss sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMsum_ld sum_b sum_b vdd vdd sky130_fd_pr__pfet_01v8 l=8 w=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
@@ -78,12 +78,16 @@ XRsg7 xrsg6 xrsg7 vss sky130_fd_pr__res_high_po w=0.7 l=100
 XRsg8 xrsg7 xrsg8 vss sky130_fd_pr__res_high_po w=0.7 l=100
 XRsg9 xrsg8 xrsg9 vss sky130_fd_pr__res_high_po w=0.7 l=100
 XRsg10 xrsg9 xrsg10 vss sky130_fd_pr__res_high_po w=0.7 l=100
-XRsg11 xrsg10 vss vss sky130_fd_pr__res_high_po w=0.7 l=59.54
+XRsg11 xrsg10 vss vss sky130_fd_pr__res_high_po w=0.7 l=14.8
 
 * knee, half the replica in the replica's 4 um fingers, under a cascode copy at the replica's
 * width ratio so that its drain sits at rep_mid and follows vdd like the replica. Its mismatch
-* enters one for one; 84 um is what the 2.2 mA budget leaves.
-XMknee knee_d vg vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=84 nf=21 ad=24.36 as=24.36 pd=180.18 ps=180.18
+* enters one for one; 84 um is what the 2.2 mA budget leaves. About 6 ohm of poly in its source
+* lowers the overdrive by about 1.5 mV per 0.1 mA of knee current, so the overdrive tilts down
+* where the current density is highest (ff, cold, 1.98 V). The network's gain and the pair's ratio
+* put the rest of the corners back inside 29.5 to 38.5 mV.
+XMknee knee_d vg knee_s vss sky130_fd_pr__nfet_01v8 l=0.15 w=84 nf=21 ad=24.36 as=24.36 pd=180.18 ps=180.18
+XRknee knee_s vss sky130_fd_pr__res_generic_po w=17 l=2
 XMknee_c knee_t vdd knee_d vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=140.0 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12
 XMpk0 knee_t pg vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=11 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
 XMpk1 knee_t pg vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=11 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
@@ -147,11 +151,11 @@ XMpo30 rep_d pg vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=11 nf=1 ad=3.19 as=3.19 pd
 XMpo31 rep_d pg vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=11 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
 XCrep rep_d vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* drain target, 0.6 of vdd from matched poly resistors; only the ratio matters
+* drain target, 0.6 of vdd from matched poly resistors at about 9 uA; only the ratio matters
 XMdiv vdiv enb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRdiv1 vdiv vref vss sky130_fd_pr__res_high_po w=0.35 l=40
-XRdiv2a vref vdiv2 vss sky130_fd_pr__res_high_po w=0.35 l=40
-XRdiv2b vdiv2 vss vss sky130_fd_pr__res_high_po w=0.35 l=20
+XRdiv1 vdiv vref vss sky130_fd_pr__res_high_po w=0.35 l=80
+XRdiv2a vref vdiv2 vss sky130_fd_pr__res_high_po w=0.35 l=80
+XRdiv2b vdiv2 vss vss sky130_fd_pr__res_high_po w=0.35 l=40
 
 * replica amplifier, nmos pair at 0.6 vdd, tail about 28 uA from the bias line. The Miller
 * capacitor around the replica compensates the loop.
