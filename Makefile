@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/lograd.toml
 CORE_CONFIG := signoff/lograd_core.toml
-BENCHES := transmit sparam compression bias loop startup kick kick_drive match_loss unit core switch model
+BENCHES := transmit sparam compression bias loop loop_sum loop_follower startup kick kick_drive match_loss unit core switch model
 EXTRACTED := build/extracted/lograd_core.spice
 FOLDED := build/extracted/lograd_core_folded.spice
 CROSSINGS := ss_cold,ss_cold_low_rc,ss_hot_low_rc,ff_cold_high_rc,ff_hot_high_rc,ff_hot_low_vdd
@@ -72,11 +72,11 @@ check: venv gmid test pending signoff
 
 # longer runs outside CI, whose results are recorded in the README
 mismatch: venv extract
-	-signoff sim $(CONFIG) bias --corner ss_cold,ff_cold --at vdd=1.62,1.98 --samples 300 --out build/mismatch
+	-signoff sim $(CONFIG) bias --corner tt,ss_cold,ss_hot,ff_cold --at vdd=1.62,1.98 --samples 300 --out build/mismatch
 	$(PYTHON) scripts/mismatch.py build/mismatch/spec/values.csv
 
 crossings: venv extract
-	signoff sim $(CONFIG) core bias loop switch match_loss sparam --corner $(CROSSINGS) --samples 0 --out build/crossings
+	signoff sim $(CONFIG) core bias loop loop_sum loop_follower switch match_loss sparam --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 clean:
 	rm -rf build

@@ -142,7 +142,7 @@ After `make`, one bench at one corner runs with `signoff sim signoff/lograd.toml
 | `make gmid` | Writes the gm/ID look-up tables of both power devices to `build/gmid/` |
 | `make gds` | Draws the core into `build/gds/` |
 | `make extract` | Draws, extracts and folds the core into `build/extracted/` |
-| `make mismatch` | 300 samples of the bias bench at ss_cold and ff_cold at both supply ends, with mean, sigma and worst sample (about 3 minutes on 8 cores) |
+| `make mismatch` | 300 samples of the bias bench at tt, ss_cold, ss_hot and ff_cold at both supply ends, with mean, sigma and worst sample (about 6 minutes on 8 cores) |
 | `make crossings` | The shortest bench of each block at ss_cold and the crossing corners |
 | `make plots` | Runs compression, sparam and model at tt and ff_cold and the bias bench over temperature and supply at each process, then draws the datasheet plots and the layout picture (about 5 minutes on 8 cores) |
 
