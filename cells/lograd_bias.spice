@@ -78,12 +78,12 @@ XRsg7 xrsg6 xrsg7 vss sky130_fd_pr__res_high_po w=0.7 l=100
 XRsg8 xrsg7 xrsg8 vss sky130_fd_pr__res_high_po w=0.7 l=100
 XRsg9 xrsg8 xrsg9 vss sky130_fd_pr__res_high_po w=0.7 l=100
 XRsg10 xrsg9 xrsg10 vss sky130_fd_pr__res_high_po w=0.7 l=100
-XRsg11 xrsg10 vss vss sky130_fd_pr__res_high_po w=0.7 l=14.8
+XRsg11 xrsg10 vss vss sky130_fd_pr__res_high_po w=0.7 l=14
 
 * knee, half the replica in the replica's 4 um fingers, under a cascode copy at the replica's
 * width ratio so that its drain sits at rep_mid and follows vdd like the replica. Its mismatch
 * enters one for one; 84 um is what the 2.2 mA budget leaves. About 6 ohm of poly in its source
-* lowers the overdrive by about 1.5 mV per 0.1 mA of knee current, so the overdrive tilts down
+* lowers the overdrive by about 0.6 mV per 0.1 mA of knee current, so the overdrive tilts down
 * where the current density is highest (ff, cold, 1.98 V). The network's gain and the pair's ratio
 * put the rest of the corners back inside 29.5 to 38.5 mV.
 XMknee knee_d vg knee_s vss sky130_fd_pr__nfet_01v8 l=0.15 w=84 nf=21 ad=24.36 as=24.36 pd=180.18 ps=180.18

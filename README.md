@@ -122,6 +122,7 @@ Every bench places the amplifier in the same package and board, described in `be
 | Networks | Board parts and the kit's spiral models | Lumped coils with a Q of 10 on chip, kit capacitors and resistors | The whole amplifier is one block for the radio's designers. |
 | Output return | Shared ground | The antenna returns on its own pad (`ant_rtn`) | The output current stays out of the vss bond wire. |
 | Common mode | Not treated | A series trap at the input coil's centre tap and a resistive damper between the drains | The stage has no tail and the lattice balun is nearly open to the common mode, so the common mode has the full gain of the stage. |
+| Overdrive | Not given | Tilted inside 22 to 46 mV, from about 30 mV at tt and 1.98 V to about 38 mV at ss_hot, and about 34 mV at ff_cold against 38 mV for a flat reference | At a flat overdrive the units' quiescent current spans 0.54 to 2.4 times tt, and the PAE at P1dB binds at ff_cold. A poly resistor of about 6 ohm in the knee's source lowers the overdrive by the knee's own current, so the tilt follows the current density. It rests on that resistor's absolute value, which moves the overdrive at ff_cold by about 2.3 mV between the passive corners. |
 | Bias current | Not given | More than 1 mA, most of it in the replica | The replica is 25 um2 for matching. The unit bench gives 0.39 mA for 48 um at 34 mV of overdrive at tt (schematic), so the 168 um replica alone carries about 1.4 mA. |
 
 ## Using it
