@@ -116,7 +116,7 @@ XRdamp knee_t knee_z sky130_fd_pr__res_generic_po w=2 l=4
 XCdamp knee_z vss sky130_fd_pr__cap_mim_m3_1 w=90 l=90
 
 * replica feed, twice the knee branch, so the replica gets the knee's current density. 11/1 units
-* share the knee branch's gate; the capacitor lowers the replica loop's crossing (77 to 83 deg).
+* share the knee branch's gate; the capacitor lowers the replica loop's crossing (73 to 81 deg).
 XMpo0 rep_d pg vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=11 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
 XMpo1 rep_d pg vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=11 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
 XMpo2 rep_d pg vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=11 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
