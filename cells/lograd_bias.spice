@@ -1,6 +1,12 @@
 * Lograd replica bias
 
 .subckt lograd_bias en rep_g rep_d vbias vcas rep_cas vdd vss
+Xloops en rep_g rep_d vbias vcas rep_cas rep_d sum_x sum_x knee_t knee_t cas_b cas_b vdd vss lograd_bias_open
+.ends lograd_bias
+
+* The four loops' gate nodes are ports here, so that a loop bench can open each of them at its
+* gate. lograd_bias above closes them.
+.subckt lograd_bias_open en rep_g rep_d vbias vcas rep_cas amp_in sum_x sum_in knee_t fol_in cas_b cas_in vdd vss
 
 * enable inverter, minimum size because it drives only the switch gates
 XMeninp enb en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -35,13 +41,17 @@ XMb vb vb vss vss sky130_fd_pr__nfet_01v8 l=4 w=9.78 nf=4 ad=2.836 as=2.836 pd=2
 * PTAT part of the knee gate; the wide l=2 pair and l=8 loads keep its offset, which the network
 * multiplies by two, near 0.6 mV. The output stage is a wide pfet because the pfet threshold is near 1.05 V.
 XMsum_p sum_a va sum_t vss sky130_fd_pr__nfet_01v8 l=2 w=345.42 nf=6 ad=100.172 as=100.172 pd=694.32 ps=694.32
-XMsum_n sum_b sum_x sum_t vss sky130_fd_pr__nfet_01v8 l=2 w=60 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMsum_n sum_b sum_in sum_t vss sky130_fd_pr__nfet_01v8 l=2 w=60 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XMsum_tail sum_t nb vss vss sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMsum_ld sum_b sum_b vdd vdd sky130_fd_pr__pfet_01v8 l=8 w=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMsum_lo sum_a sum_b vdd vdd sky130_fd_pr__pfet_01v8 l=8 w=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMsum_out vg sum_a vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMsum_sink vg nb vss vss sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCsum vg sum_a sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* Miller compensation, 3.2 pF with about 10 kohm in series. The mirror's l=8 loads put a pole near
+* 8 MHz, so the crossing is held near 2 to 4 MHz, and the resistor, about twice 1/gm of the output
+* stage, turns the Miller zero into a left-half-plane one (66 to 88 deg over corners).
+XCsum vg sum_z sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+XRsum sum_z sum_a vss sky130_fd_pr__res_high_po w=0.35 l=10
 
 * summing network of 100 um x 0.7 um poly units, ratios only: vg = 1 + Rf/Rb + Rf/Rg times the
 * input less Rf/Rb times vb. The capacitor across Rf cancels the pole of the pair's gate at sum_x.
@@ -71,7 +81,7 @@ XRsg10 xrsg9 xrsg10 vss sky130_fd_pr__res_high_po w=0.7 l=100
 XRsg11 xrsg10 vss vss sky130_fd_pr__res_high_po w=0.7 l=59.54
 
 * knee, half the replica in the replica's 4 um fingers, under a cascode copy at the replica's
-* width ratio. Its gate is on the replica's cascode level, so that its drain sits at rep_mid. Its mismatch
+* width ratio. The cascode sits on rep_cas like the replica's, so that the knee's drain follows rep_mid. Its mismatch
 * enters one for one; 84 um is what the 2.2 mA budget leaves.
 XMknee knee_d vg vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=84 nf=21 ad=24.36 as=24.36 pd=180.18 ps=180.18
 XMknee_c knee_t rep_cas knee_d vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=140.0 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12
@@ -93,14 +103,16 @@ XMpk14 knee_t pg vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=11 nf=1 ad=3.19 as=3.19 p
 XMpk15 knee_t pg vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=11 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
 
 * mirror gate follower. The knee's drain must sit above 0.75 V, which a pmos diode cannot give at
-* 1.62 V, so the mirror gate is taken from it through a follower. The RC on knee_t damps the loop.
-XMfol vdd knee_t pg vss sky130_fd_pr__nfet_01v8 l=1 w=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 1.62 V, so the mirror gate is taken from it through a follower. The follower's pole at pg lies
+* near 50 MHz, so 16 pF on knee_t sets the crossing at 17 to 48 MHz, and the resistor's zero near
+* 100 MHz returns the phase that the pole takes (63 to 81 deg over corners).
+XMfol vdd fol_in pg vss sky130_fd_pr__nfet_01v8 l=1 w=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMfol_sink pg nb vss vss sky130_fd_pr__nfet_01v8 l=1 w=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XRdamp knee_t knee_z sky130_fd_pr__res_generic_po w=2 l=2
-XCdamp knee_z vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XRdamp knee_t knee_z sky130_fd_pr__res_generic_po w=2 l=4
+XCdamp knee_z vss sky130_fd_pr__cap_mim_m3_1 w=90 l=90
 
 * replica feed, twice the knee branch, so the replica gets the knee's current density. 11/1 units
-* share the knee branch's gate; the capacitor lowers the replica loop's crossing (74 to 79 degrees).
+* share the knee branch's gate; the capacitor lowers the replica loop's crossing (73 to 81 deg).
 XMpo0 rep_d pg vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=11 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
 XMpo1 rep_d pg vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=11 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
 XMpo2 rep_d pg vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=11 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
@@ -135,16 +147,16 @@ XMpo30 rep_d pg vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=11 nf=1 ad=3.19 as=3.19 pd
 XMpo31 rep_d pg vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=11 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
 XCrep rep_d vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* drain target, 0.6 of vdd from matched poly resistors; only the ratio matters
+* drain target, 0.6 of vdd from matched poly resistors at about 9 uA; only the ratio matters
 XMdiv vdiv enb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRdiv1 vdiv vref vss sky130_fd_pr__res_high_po w=0.35 l=40
-XRdiv2a vref vdiv2 vss sky130_fd_pr__res_high_po w=0.35 l=40
-XRdiv2b vdiv2 vss vss sky130_fd_pr__res_high_po w=0.35 l=20
+XRdiv1 vdiv vref vss sky130_fd_pr__res_high_po w=0.35 l=80
+XRdiv2a vref vdiv2 vss sky130_fd_pr__res_high_po w=0.35 l=80
+XRdiv2b vdiv2 vss vss sky130_fd_pr__res_high_po w=0.35 l=40
 
 * replica amplifier, nmos pair at 0.6 vdd, tail about 28 uA from the bias line. The Miller
 * capacitor around the replica compensates the loop.
 XMtail tail nb vss vss sky130_fd_pr__nfet_01v8 l=1 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMinp ota_d rep_d tail vss sky130_fd_pr__nfet_01v8 l=0.5 w=20 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+XMinp ota_d amp_in tail vss sky130_fd_pr__nfet_01v8 l=0.5 w=20 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 XMinn rep_g vref tail vss sky130_fd_pr__nfet_01v8 l=0.5 w=20 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 XMldd ota_d ota_d vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMldo rep_g ota_d vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
@@ -176,10 +188,12 @@ XMoffs sum_a en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 
 * vdd and the replica's current follows the quiescent density. The 40 um pair runs near its
 * threshold, and 95 um of poly (about 30 kohm) gives about 20 uA.
 XMcas_r1 cas_b cas_a vss vss sky130_fd_pr__nfet_01v8 l=1 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMcas_r2 cas_pg cas_b cas_a vss sky130_fd_pr__nfet_01v8 l=1 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMcas_r2 cas_pg cas_in cas_a vss sky130_fd_pr__nfet_01v8 l=1 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XRcas_r cas_a vss vss sky130_fd_pr__res_high_po w=1 l=95
 XMcas_pb cas_b cas_pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMcas_pd cas_pg cas_pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* 2 pF on the sense node makes it the loop's dominant pole, below the mirror's pole at cas_pg
+XCcas_b cas_b vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * start the threshold loop from the bias line, a trickle of about 0.5 uA
 XMcas_start cas_pg nb vss vss sky130_fd_pr__nfet_01v8 l=4 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -218,4 +232,4 @@ XMoffcp cas_pg en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.5
 XMoffca vcas enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMoffcr rep_cas enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-.ends lograd_bias
+.ends lograd_bias_open

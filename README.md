@@ -123,6 +123,7 @@ Every bench places the amplifier in the same package and board, described in `be
 | Networks | Board parts and the kit's spiral models | Lumped coils with a Q of 10 on chip, kit capacitors and resistors | The whole amplifier is one block for the radio's designers. |
 | Output return | Shared ground | The antenna returns on its own pad (`ant_rtn`) | The output current stays out of the vss bond wire. |
 | Common mode | Not treated | A series trap at the input coil's centre tap and a resistive damper between the drains | The stage has no tail and the lattice balun is nearly open to the common mode, so the common mode has the full gain of the stage. |
+| Overdrive | Not given | Tilted inside 22 to 46 mV, from about 30 mV at tt and 1.98 V to about 38 mV at ss_hot, and about 34 mV at ff_cold against 38 mV for a flat reference | At a flat overdrive the units' quiescent current spans 0.54 to 2.4 times tt, and the PAE at P1dB binds at ff_cold. A poly resistor of about 6 ohm in the knee's source lowers the overdrive by the knee's own current, so the tilt follows the current density. It rests on that resistor's absolute value, which moves the overdrive at ff_cold by about 2.3 mV between the passive corners. |
 | Bias current | Not given | More than 1 mA, most of it in the replica | The replica is 25 um2 for matching. The unit bench gives 0.39 mA for 48 um at 34 mV of overdrive at tt (schematic), so the 168 um replica alone carries about 1.4 mA. |
 
 ## Using it
@@ -143,7 +144,7 @@ After `make`, one bench at one corner runs with `signoff sim signoff/lograd.toml
 | `make gmid` | Writes the gm/ID look-up tables of both power devices to `build/gmid/` |
 | `make gds` | Draws the core into `build/gds/` |
 | `make extract` | Draws, extracts and folds the core into `build/extracted/` |
-| `make mismatch` | 300 samples of the bias bench at ss_cold and ff_cold at both supply ends, with mean, sigma and worst sample (about 3 minutes on 8 cores) |
+| `make mismatch` | 300 samples of the bias bench at tt, ss_cold, ss_hot and ff_cold at both supply ends, with mean, sigma and worst sample (about 6 minutes on 8 cores) |
 | `make crossings` | The shortest bench of each block at ss_cold and the crossing corners |
 | `make plots` | Runs compression, sparam and model at tt and ff_cold and the bias bench over temperature and supply at each process, then draws the datasheet plots and the layout picture (about 5 minutes on 8 cores) |
 
