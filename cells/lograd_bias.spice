@@ -78,7 +78,7 @@ XRsg7 xrsg6 xrsg7 vss sky130_fd_pr__res_high_po w=0.7 l=100
 XRsg8 xrsg7 xrsg8 vss sky130_fd_pr__res_high_po w=0.7 l=100
 XRsg9 xrsg8 xrsg9 vss sky130_fd_pr__res_high_po w=0.7 l=100
 XRsg10 xrsg9 xrsg10 vss sky130_fd_pr__res_high_po w=0.7 l=100
-XRsg11 xrsg10 vss vss sky130_fd_pr__res_high_po w=0.7 l=59.54
+XRsg11 xrsg10 vss vss sky130_fd_pr__res_high_po w=0.7 l=64
 
 * knee, half the replica in the replica's 4 um fingers, under a cascode copy at the replica's
 * width ratio. The cascode sits on rep_cas like the replica's, so that the knee's drain follows rep_mid. Its mismatch
