@@ -35,18 +35,20 @@ MCON_SIZE, MCON_SPACE = 0.17, 0.19
 VIA1_SIZE, VIA1_SPACE = 0.15, 0.17
 VIA2_SIZE, VIA2_SPACE = 0.20, 0.20
 
-# common-source fingers: drains on the narrow strips, the wider source strips make the
-# unit exactly as wide as its cascode so that every midp strap runs straight up
+# common-source fingers, drains on the narrow strips
 CS_L, CS_W = 0.15, 4.0
-CS_DRAIN, CS_SOURCE = 0.33, 0.43
+CS_DRAIN, CS_SOURCE = 0.33, 0.37
 # cascode fingers
 HV_L, HV_W = 0.5, 10.0
-HV_DRAIN, HV_SOURCE = 0.30, 0.29
+HV_DRAIN, HV_SOURCE = 0.30, 0.30
+# A unit is 8.00 um wide in both rows (8 common-source periods of 1.00 um, 5 cascode periods
+# of 1.60 um), which keeps every midp strap straight. On the 5 nm grid the two rows can only
+# agree with a common-source period in steps of 25 nm and a cascode period in steps of 40 nm.
 
 # units and segments: common-centroid order of the segments within a side
 ORDER = [4, 2, 4, 1, 4, 2, 4]
-UNIT_CS_FINGERS = 12
-UNIT_HV_FINGERS = 8
+UNIT_CS_FINGERS = 16
+UNIT_HV_FINGERS = 10
 REPLICA_CS_FINGERS = 42
 REPLICA_HV_FINGERS = 28
 
@@ -146,7 +148,7 @@ def draw():
     mid_height = 0.6
     y_lines = y_mid + mid_height + 0.5
     line_height, line_space = 0.5, 0.35
-    line_names = ["cas4", "cas2", "cas1", "vdd"]
+    line_names = ["cas4", "cas2", "cas1", "rep_cas"]
     y_hv_bar = y_lines + len(line_names) * (line_height + line_space) + 0.25
     y_hv = y_hv_bar + bar + 0.4
     y_drain = y_hv + HV_W + 0.5
@@ -288,9 +290,9 @@ def draw():
         y = line_y[name]
         rect(MET3, ring, y, width - ring, y + line_height)
         top.label(MET3, name, ring + 1.0, y + line_height / 2, ring + 0.5, y, ring + 1.5, y + line_height)
-    replica_line = line_y["vdd"]
+    replica_line = line_y["rep_cas"]
     rect(MET3, hv_r.left, replica_line, hv_r.right, replica_line + line_height)
-    top.label(MET3, "vdd", (hv_r.left + hv_r.right) / 2, replica_line + line_height / 2,
+    top.label(MET3, "rep_cas", (hv_r.left + hv_r.right) / 2, replica_line + line_height / 2,
               hv_r.left + 1, replica_line, hv_r.left + 2, replica_line + line_height)
 
     def gate_bar(row, first, last, line):
@@ -318,7 +320,7 @@ def draw():
         for position, segment in enumerate(ORDER):
             first = 1 + position * UNIT_HV_FINGERS
             gate_bar(row, first, first + UNIT_HV_FINGERS - 1, f"cas{segment}")
-    gate_bar(hv_r, 1, REPLICA_HV_FINGERS, "vdd")
+    gate_bar(hv_r, 1, REPLICA_HV_FINGERS, "rep_cas")
 
     # midp straps: each unit joins its own common-source drains and cascode sources
     def midp(cs_row, hv_row, first_cs, last_cs, first_hv, last_hv):
