@@ -59,7 +59,7 @@ The datasheet, `doc/datasheet.rst`, gives every row at tt and at its worst corne
 
 ![Gain, output power and PAE of code 111 against drive](doc/compression.png)
 
-The drawn core has its own configuration, `signoff/lograd_core.toml` (kind analog), which ends in SIGNOFF PASS: Magic DRC with the kit's full rules and the kit's KLayout deck find no error, netgen matches the layout to `cells/lograd_core.spice`, and the core bench on Magic's own extraction gives a smallest step of the short-circuit drain current of 1.33 dB (row core_gain_step, at least 0.5 dB) at tt, ss_hot and ff_cold.
+The drawn core has its own configuration, `signoff/lograd_core.toml` (kind analog), which ends in SIGNOFF PASS: Magic DRC with the kit's full rules and the kit's KLayout deck find no error, netgen matches the layout to `cells/lograd_core.spice`, and the core bench on Magic's own extraction gives a smallest step of the short-circuit drain current of 1.34 dB (row core_gain_step, at least 0.5 dB) at tt, ss_hot and ff_cold.
 
 ### Replica reference
 
@@ -80,9 +80,9 @@ These come from `make mismatch` (300 samples of the bias bench at ss_cold and ff
 
 ![The drawn core](doc/layout_core.png)
 
-`make gds` draws lograd_core with `scripts/draw_core.py` into `build/gds/lograd_core.gds` (126.9 um x 28.0 um). The common-source fingers (4 um x 0.15 um) form one row and the cascode fingers (10 um x 0.5 um, inside the thick-oxide marker) the row above, each unit's twelve common-source fingers directly under its eight cascode fingers. Each side holds its units in the order 4 2 4 1 4 2 4 and the two sides mirror each other about the replica at the centre. Every island ends in a dummy finger whose terminals all sit on one net. Gates enter from below on met2, drains leave from above on met3, and the vss strap lies between them. A substrate tap ring surrounds the array.
+`make gds` draws lograd_core with `scripts/draw_core.py` into `build/gds/lograd_core.gds` (150.0 um x 28.0 um). The common-source fingers (4 um x 0.15 um) form one row and the cascode fingers (10 um x 0.5 um, inside the thick-oxide marker) the row above, each unit's sixteen common-source fingers directly under its ten cascode fingers. Each side holds its units in the order 4 2 4 1 4 2 4 and the two sides mirror each other about the replica at the centre. Every island ends in a dummy finger whose terminals all sit on one net. Gates enter from below on met2, drains leave from above on met3, and the vss strap lies between them. A substrate tap ring surrounds the array.
 
-`make extract` extracts the layout with `signoff extract` and folds Magic's 362 fingers into 34 multi-finger devices with every capacitance kept (`scripts/fold_extracted.py`). The compression bench took 542 s at tt on Magic's netlist and 89 s on the folded one, against 72 s on the schematic.
+`make extract` extracts the layout with `signoff extract` and folds Magic's 446 fingers into 34 multi-finger devices with every capacitance kept (`scripts/fold_extracted.py`). The compression bench took 139 s at tt on the folded netlist, against 115 s on the schematic.
 
 ### CI time
 
