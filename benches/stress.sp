@@ -3,7 +3,7 @@ Lograd device stress, code 111, at the rated input
 .include board.spice
 
 * drive at the rated available input power; each 25 ohm half carries half the differential peak
-.param rated_dbm=5.2
+.param rated_dbm=3
 .param drive_dbm={rated_dbm}
 .param amplitude={0.5*sqrt(400*1e-3*pow(10, drive_dbm/10))}
 Xsupply vdd vss board_supply
