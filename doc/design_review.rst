@@ -5,7 +5,9 @@ The plan of Lograd was reviewed before any design work by readers who had
 only the specification and the plan, and again later by a second reader of
 the same two documents. A third round (R12 to R18) came from runs of the
 first cut at conditions that its sign-off did not reach, and from a reader of
-the changed plan for the reference and the drawn core. Each finding below is a failing case that was worked
+the changed plan for the reference and the drawn core. A fourth round (R19 to R31) came from runs of the drawn design with the knee
+reference placed in a copy, and from two readers of the changed plan for
+the stage across the current spread and the cascode gates' level. Each finding below is a failing case that was worked
 through by hand. The table gives its severity, the fix that the design
 carries, and the test or run that covers it. A row that is still unmet is
 listed in ``signoff/pending`` with its figure.
@@ -195,3 +197,111 @@ listed in ``signoff/pending`` with its figure.
      - The post scripts run with the environment that ``make`` builds, with
        the project's root on PYTHONPATH.
      - Every command of the README run in a clean clone with an empty HOME.
+   * - R19
+     - high
+     - Opened at their own gates, the knee's summing amplifier had 19 to 22
+       deg of phase margin and the mirror-gate follower 41 to 52 deg, while
+       the loop bench read the replica's local loop through its Miller
+       capacitor at 1 to 4 GHz.
+     - The summing amplifier's Miller capacitor has a series resistor, the
+       follower's damper a zero near 100 MHz, and the cascode level's
+       reference a dominant pole on its sense node. lograd_bias is a wrapper
+       around lograd_bias_open, whose ports reach each loop's gate.
+     - Rows ``bias_loop`` (loop, the whole replica loop, crossing 13 to
+       37 MHz), ``summing_loop``, ``follower_loop`` and ``level_loop``, each
+       opened with a two-run injection at every corner.
+   * - R20
+     - high
+     - With the knee the quiescent current spans 0.54 to 2.4 times tt. The
+       gain at ss_hot fell to 8.83 dB and the PAE at ff_cold to 13.4 %.
+     - The cascode gates are enabled at vcas, below vdd, which lifts the PAE
+       at ff_cold by about 5 points, and the units are widened to 64 um under
+       100 um cascodes with a 300 ohm load for the gain at ss_hot. Feedback
+       and the overdrive tilt were tried and are not placed (notes on design
+       failures).
+     - Rows ``gain``, ``pae``, ``p1db`` and ``dc_power`` at every corner on the
+       extracted core.
+   * - R21
+     - high
+     - The only swept point that met every row gave 35.9 mW at tt, read on
+       0.25 dB steps.
+     - The compression bench reads P1dB and DC power on 0.1 dB steps from -15
+       to +1 dBm. The lower cascode level lowers the DC power at tt.
+     - Row ``dc_power`` at tt.
+   * - R22
+     - medium
+     - Feedback shrinks the gain step most at ff_cold, code 111.
+     - No feedback is placed, so the step stays near 20 log 7/6.
+     - Row ``gain_step`` at every corner; S11 at every code in the sparam
+       bench.
+   * - R23
+     - medium
+     - A tilt to the window's 3 sigma edges leaves about a 16 % chance of a
+       sample outside in 300.
+     - No tilt is placed. The corners lie within 29.5 to 38.5 mV, 4 sigma
+       inside the window at a sigma of 1.85 mV.
+     - Row ``overdrive_mismatch`` and ``make mismatch`` (300 samples at tt,
+       ss_cold, ss_hot and ff_cold at both supply ends).
+   * - R24
+     - medium
+     - The input's rating was set at tt alone, and at ff_cold the gates
+       reached 1.98 V at the rated drive.
+     - The absolute maximum input is 3 dBm, where the gates stay under 1.8 V
+       at every corner (ff_cold binds).
+     - Row ``input_rating`` of the stress bench at every corner.
+   * - R25
+     - medium
+     - The kit's corner threshold term uses an instance's total width, so
+       the folded and per-finger netlists differed by about 3 mV of
+       overdrive, and the fold dropped unknown parameters.
+     - The threshold probes are a unit device's own instance. The fold
+       script refuses any parameter that it does not carry.
+     - ``tests/test_fold.py``; the bias bench on both netlists at ss_cold
+       and ff_cold, recorded in the notes on design failures.
+   * - R26
+     - high
+     - At ff_cold the cascode, its gate at vdd, reached its knee first, so
+       the compression there was the cascode's.
+     - vcas from lograd_bias, with the replica's cascode on its own copy of
+       the level.
+     - compression at every corner prints the drain peak, the midp trough,
+       the cascode gate's low and vcas at the P1dB drive.
+   * - R27
+     - high
+     - A level fixed below vdd, or one made from the reference current, lands
+       up to 0.19 V off at the corners.
+     - vcas is the Vgs of a cascode finger at the peak density plus a drop
+       over poly, from a threshold-over-resistor current, so it is referred to
+       vss. Where its target lies above vdd it stops about 0.1 V below vdd,
+       not 20 mV (notes on design failures).
+     - compression and bias at every corner print vcas (1.41 to 1.71 V).
+   * - R28
+     - high
+     - A lower vcas moves the knee out at tt and raises the DC power there.
+     - The lower level lowered the DC power at tt instead, and the wider
+       units and the 300 ohm load were set with it in place.
+     - Row ``dc_power`` at tt.
+   * - R29
+     - medium
+     - If vcas starts with en, the replica loop drives rep_g to its rail
+       while the lines charge, and the units draw about 40 mA.
+     - rep_g is held low until vcas passes about 1 V, and the hold then
+       latches. rep_cas has its own unloaded stack and rises first.
+     - Row ``startup_current`` (at most 35 mA); startup prints the order of
+       rep_cas, rep_g and vcas.
+   * - R30
+     - medium
+     - A code step dips vcas by charge sharing and reaches the replica.
+     - The replica's and the knee's cascodes sit on rep_cas, a separate
+       stack. vcas has a 10 pF reservoir.
+     - The code-step bench at ss_cold and ff_cold, rows ``step_replica_level``,
+       ``step_lines``, ``step_bias`` and ``step_bias_settle``.
+   * - R31
+     - medium
+     - A lower vcas lowers midp while the knee keeps its old drain voltage,
+       which moves the overdrive by about 8 mV at ff_cold.
+     - The knee's cascode sits on rep_cas like the replica's, so its drain
+       follows rep_mid.
+     - Rows ``overdrive``, ``overdrive_mismatch`` and ``overdrive_crossing``
+       with vcas in place. Moving both levels by 0.1 V either way moves the
+       overdrive by 4 to 11 mV (recorded once, not in CI).

@@ -43,7 +43,7 @@ Replica overdrive misses at three of the four corners
    5. A temperature-flat voltage across an L = 0.15 um triode nfet. Its first
       sizings gave 15.8 to 31.4 mV (low at ff), its last 28.3 to 40.7 mV at
       1.64 mA at tt and 1.62 V. Its mismatch, loop and start-up were not run.
-   6. A threshold-referenced knee (``cells/candidates/lograd_bias_knee.spice``).
+   6. A threshold-referenced knee, now placed in ``cells/lograd_bias.spice``.
       A device of the replica's geometry, 84 um under a copy of the replica's
       cascode so that its drain follows rep_mid, has its gate held at its
       threshold plus 34 mV by a square-law extractor of long devices and a
@@ -71,7 +71,49 @@ Replica overdrive misses at three of the four corners
    finishes in about 7 minutes. The PAE row was met with the first cut, so the knee is not placed
    in lograd_bias yet. The power stage must first be rebalanced for a
    quiescent current that spans 0.54 to 2.4 times its typical value, and
-   the rows stay on ``signoff/pending``.
+   the rows stay on ``signoff/pending``. The knee is now placed, with the
+   stage rebalanced around it (see the stage across the current spread,
+   below).
+
+Summing amplifier of the knee with 19 to 22 degrees
+   Opened at the gate of its feedback input with a two-run voltage and
+   current injection, the summing amplifier had 19 to 22 deg of phase margin
+   and rang at 7 MHz in a step transient, while the project's loop bench read
+   74 to 79 deg at 0.9 to 4 GHz, which is the replica's local loop through
+   its Miller capacitor. A Miller capacitor raised from 0.8 to 3.2 pF alone
+   reached only 42 to 50 deg, because the output stage's 0.22 mS puts the
+   Miller zero in the right half-plane near 11 MHz and the l = 8 mirror adds
+   a pole near 8 MHz. About 10 kohm in series with the capacitor, twice
+   1/gm of the output stage, moves the zero into the left half-plane: 65.7
+   to 88.3 deg at nine corners and both supply ends. Each loop of
+   lograd_bias now has its own bench (loop, loop_sum, loop_follower,
+   loop_level), opened at a gate with its real load on both sides.
+
+Mirror-gate follower with 41 to 52 degrees
+   A larger damping capacitor alone on knee_t (16 pF) left ff_cold at
+   60.8 deg, because the follower's pole at pg (54 uA against about 4 pF of
+   mirror gates) sits near 50 MHz. Its series resistor, raised from 50 to
+   100 ohm, places a zero near 100 MHz: 65.0 deg at worst (ff_cold, 1.62 V).
+
+Cascode level's reference loop with 45 to 61 degrees
+   The threshold-over-resistor reference that sets the cascode level's
+   current crossed at 150 to 300 MHz with 44.9 deg at worst (ff_cold,
+   1.98 V), with no dominant pole of its own. 2 pF on the sense node
+   (cas_b) makes it one: the crossing falls to 20 to 33 MHz with 83 deg or
+   more at every corner and supply end.
+
+Overdrive tilt rests on an absolute resistor
+   A degenerated knee (about 6 ohm of generic poly in its source) tilts the
+   overdrive down where the knee current is highest, and with the summing
+   pair's ratio and the network re-centred it gave 29.7 to 38.4 mV over the
+   nine corners and both supply ends, ff_cold at 34.1 mV instead of 38.3 mV.
+   It bought only 0.15 to 0.2 points of PAE at ff_cold and cost 0.15 dB of
+   gain at ss_hot, because P1dB falls with the quiescent current, and the
+   resistor's corner moved ff_cold by 2.3 mV, against the rule that the
+   reference rests on ratios only. It is not placed. A ratio trim of the
+   network's ground leg (59.54 to 64 um) instead lowers every corner by
+   about 0.9 mV, so the cascode level's lower drain (below) leaves every
+   corner inside 29.5 to 38.5 mV.
 
 Reference stuck in its start-up state
    The second reference device's drain was left off the mirror diode, so the
@@ -115,6 +157,91 @@ Transient stalled in a mismatch sample
    with trapezoidal integration together with the ``ng_nomodcheck`` setting
    that sign-off uses. The bias, start-up and kick benches use Gear
    integration.
+
+Stage across the current spread
+-------------------------------
+
+Gain and PAE lost with the knee in the first stage
+   With the knee placed in the stage as it was (48 um units, 270 ohm, gate
+   at vdd), the schematic core gave 9.22 dB of gain at ss_hot, where the
+   gain expanded by more than 2.4 dB so that the compression bench found no
+   P1dB, and 13.71 % of PAE at ff_cold with 42.8 mW of DC power. Three
+   directions were tried side by side at tt, ss_hot and ff_cold with the
+   compression and sparam benches on the schematic core:
+
+   1. Shunt RC feedback from each drain to its gate (a kit poly resistor in
+      series with 1 pF, in a leaf of its own), with the gate resistors, the
+      input coil, the series capacitors, the load and the chokes retuned over
+      about 120 points (4 to 10 kohm, 270 to 400 ohm, 3.8 to 5.4 nH). The
+      best point (8 kohm, 330 ohm, 4.6 nH) gave 10.75 dB at ss_hot but
+      14.21 % at ff_cold. Along every lever the trade was about 0.4 dB of
+      gain at ss_hot for each point of PAE at ff_cold: 4.3 kohm gave 16.24 %
+      at about 9.5 dB. The gain step at ff_cold caps the feedback near
+      4.3 kohm, S11 fell to -4 dB at ff_cold, and at 360 ohm the output loss
+      reached 1.74 dB. A 3.43 nH coil from the drain damper's midpoint to
+      vss, resonant at 4.88 GHz, gave no PAE (14.07 against 14.12 %).
+   2. The overdrive tilted lower at ff_cold with the bias block's own
+      current cut (above): 0.15 to 0.2 points of PAE at ff_cold, with or
+      without 5 kohm of feedback.
+   3. The cascode gates' enabled level held at vcas, a level referred to vss,
+      below vdd. With a fixed level at ff_cold the drain trough stayed near
+      0.8 V, but midp fell from 0.59 to 0.22 V at 1.5 V, so the
+      common-source device was left just saturated (0.09 V over its Vdsat)
+      and the PAE rose from 13.42 to 18.79 %, while the DC power at tt fell
+      from 33.9 to 30.4 mW. Built from lograd_bias with a 470 ohm load and
+      6 ohm gate resistors, it gave 11.06 dB at ss_hot and 17.45 % at
+      ff_cold, but the output loss rose to 1.69 to 2.02 dB against 1.6 dB,
+      because the Q-10 chokes lose more at a higher load (1.62 dB at 330 ohm
+      at ff_cold).
+
+   The cascode level is kept, and the load is held at 300 ohm, where the
+   output loss is 1.55 dB at worst. The gain at ss_hot is taken from width
+   instead: units of 64 um under 100 um cascodes (from 48 and 80 um), with
+   6.5 nH chokes and a 3.4 nH input coil, give 11.70 dB at ss_hot, 19.1 %
+   at ff_cold and 32.8 mW at tt on the schematic core, with no feedback.
+   With vcas a wider unit costs little PAE at ff_cold, because its P1dB
+   rises with it (9.0 against 7.8 dBm).
+
+Cascode level followed the supply
+   The first vcas generator ran its diode stacks from the bias line, whose
+   current follows vdd and the poly corner: vcas moved 0.4 V per volt of
+   supply and sat 0.03 V higher at ff_cold than at ss_cold. The stacks now
+   run from a threshold-over-resistor current, so the diode's Vgs and the
+   resistor's drop hold about 1.41 to 1.71 V over the corners.
+
+Cascode level short of vdd at 1.62 V
+   Where the level's target lies above vdd (ss at 1.62 V) it stops about
+   0.1 V below vdd (1.48 to 1.51 V) instead of within 20 mV, because the
+   lvt feeds have only about 0.1 V across them. Wider (200/1) and longer
+   (160/4) feeds did not help. Raising the level by 0.08 V at ss_hot buys
+   only 0.14 dB of gain, so it is left.
+
+Replica gate released too early, then held again
+   A hold that kept rep_g low until rep_cas rose let it go at once, and the
+   die drew 22 mA at tt and 36 mA at ff_cold during start-up. Sensing vcas
+   instead held rep_g until the lines were up, but the 0.53 V dip of a
+   111 to 000 to 111 step at ff_cold engaged it again and vbias moved by
+   639 mV. The hold now senses vcas and latches once vcas has passed about
+   1 V.
+
+Gain expansion at ss_hot
+   The project's row holds the peak gain to 1.5 dB over the gain at
+   -30 dBm. At ss_hot the units run at 0.54 times the typical current
+   density, which is class-AB expansion and not headroom. It stayed at 1.89
+   to 2.14 dB with 4 to 8 kohm of feedback and 270 to 400 ohm of load, at
+   2.26 to 2.55 dB with the tilted overdrive, at 2.00 to 2.13 dB with vcas
+   raised by 0.08 V or a 400 or 470 ohm load, and at 1.97 dB with the
+   wider units. Only a higher overdrive at ss_hot would lower it, which the
+   reference's window does not allow. The row stays listed.
+
+Compression read before the gate tank settled
+   Steps of 8 cycles instead of 12, to read P1dB on a 0.1 dB grid, gave a
+   reference gain 0.6 dB low at tt (16.11 against 16.65 dB) and a P1dB
+   reference shift of 1.4 dB at ff_cold, although a longer lead from the
+   operating point changed nothing. The gate tank needs about 10 cycles
+   after a jump of several dB, and the 5 dB jumps from -35 to -30 dBm were
+   read 2 cycles after it. The levels -30, -25, -22 and -20 dBm are now held
+   for 24 cycles, and only the fine steps last 8.
 
 Core and switch
 ---------------
@@ -255,6 +382,23 @@ scikit-rf read the port impedances per frequency
    With as many frequency points as ports, scikit-rf took z0 = [25, 25, 50] as
    one value for each frequency. A test caught it, and z0 is now given for
    every frequency.
+
+Overdrive moved with the netlist's finger count
+   The kit's corner threshold term of nfet_01v8 is scaled by
+   (0.035 x 7/w + 0.965)(0.001 x 56/(w l) + 0.999) with w the instance's
+   total width, so a 4 um finger on its own has a threshold about 3 mV from
+   that of a 48 um, 12-finger instance at ss and ff (none at tt). Magic's
+   per-finger netlist therefore gave 33.9 and 34.6 mV at ss_cold and ff_cold
+   at 1.62 V where the folded one gave 30.6 and 37.7 mV. In either netlist
+   the units and the replica move together, so only a probe of another
+   convention reads them wrong. The probe of the bias, start-up, core and
+   unit benches is now a unit device's own instance (64 um in 16 fingers),
+   with the kit's mult parameter at 70 so that its mismatch is that of ten
+   times one side's gate area, and the sign-off simulates the folded
+   netlist, whose instances are the schematic's. The replica's 168 um
+   instance differs from a unit's by 0.2 mV at ss. Against the earlier
+   3360 um probe the figure moved by 0.26 mV. The fold script now refuses
+   any instance parameter that it does not carry.
 
 Threshold probe too small, and loading the gate
    The probe device of the bias and start-up benches was sized for the first
