@@ -19,10 +19,10 @@ XLn gn ctap coil l=3.4n
 * within tens of ns through the bias filter while the trap below takes the RF common mode
 XRb vbias ctap vss sky130_fd_pr__res_high_po w=1 l=1.25
 
-* common-mode trap at the centre tap. 0.52 pF resonates with the coils' 1.7 nH of common-mode
-* inductance near 5.4 GHz and shorts the gates' common mode to vss from 4 to 6 GHz, where the
+* common-mode trap at the centre tap. 0.61 pF resonates with the coils' 1.7 nH of common-mode
+* inductance near 4.9 GHz and shorts the gates' common mode to vss from 4 to 6 GHz, where the
 * vss bond wire would otherwise close a common-mode loop. No differential current reaches it.
-XCt ctap trap sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCt ctap trap sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
 * 6 ohm and the coils' own 3 ohm set the trap's Q near 6, wide enough for 4 to 6 GHz
 XRt trap vss sky130_fd_pr__res_generic_po w=4 l=0.5
 

@@ -16,6 +16,9 @@ XCmp dp dmid sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
 XCmn dn dmid sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
 * 150 ohm, about twice the pair's common-mode reactance at 6 GHz, damps rather than shorts
 XRm dmid vss sky130_fd_pr__res_generic_po w=2 l=6
+* 3.43 nH across it resonates with the two capacitors at 4.88 GHz, so the drains' second
+* harmonic, which is common mode, sees a short, and the common-mode mu near 4.5 GHz rises
+XLm dmid vss coil l=3.43n
 
 * supply feed of the chokes' shared node
 XLf vdd sup coil l=1.5n
