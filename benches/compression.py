@@ -18,6 +18,7 @@ SOURCE_OHM = 50.0
 BIAS_ON_V = 0.3
 REFERENCE_DBM = -30.0
 SECOND_REFERENCE_DBM = -35.0
+COLUMNS = ["vout", "vsource", "isupply", "vsupply", "vbias", "drain_p", "drain_n", "midp", "cascode_gate", "level"]
 
 
 def step_figures(trace):
@@ -51,8 +52,7 @@ def step_figures(trace):
 
 def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
-    trace = measure.read_columns(run / "compression.dat", ["vout", "vsource", "isupply", "vsupply", "vbias",
-                                                                 "drain_p", "drain_n", "midp", "cascode_gate", "level"])
+    trace = measure.read_columns(run / "compression.dat", COLUMNS)
     # gain of every step, refusing a run whose bias is off at any step
     rows = step_figures(trace)
     vbias = float(np.min(rows[:, 3]))

@@ -3,6 +3,10 @@ Lograd common-mode kick at every code, no RF
 .include board.spice
 .csparam supply={vdd}
 
+* one code a run, so that the codes run side by side
+.param code=7
+.csparam code_value={code}
+
 * board around the amplifier, source halves at rest
 Xsupply vdd vss board_supply
 Rsource_p rf_p 0 25
@@ -27,20 +31,18 @@ Ikick_s 0 vss pulse(0 5m 20n 5p 5p 15p 1)
 .control
 set num_threads=1
 save v(xpa.dp) v(xpa.dn)
-foreach code 0 1 2 3 4 5 6 7
-  let bit2 = $code ge 4
-  let bit1 = ($code - 4 * bit2) ge 2
-  let bit0 = $code - 4 * bit2 - 2 * bit1
-  let level0 = bit0 * supply
-  let level1 = bit1 * supply
-  let level2 = bit2 * supply
-  alter vcode0 dc = $&level0
-  alter vcode1 dc = $&level1
-  alter vcode2 dc = $&level2
-  tran 20p 340n 0 20p
-  let response = (v(xpa.dp) + v(xpa.dn)) / 2
-  wrdata kick_$code response
-  destroy all
-end
+let bit2 = code_value ge 4
+let bit1 = (code_value - 4 * bit2) ge 2
+let bit0 = code_value - 4 * bit2 - 2 * bit1
+let level0 = bit0 * supply
+let level1 = bit1 * supply
+let level2 = bit2 * supply
+alter vcode0 dc = $&level0
+alter vcode1 dc = $&level1
+alter vcode2 dc = $&level2
+tran 20p 340n 0 20p
+let response = (v(xpa.dp) + v(xpa.dn)) / 2
+set code_text = "$&code_value"
+wrdata kick_$code_text response
 .endc
 .end

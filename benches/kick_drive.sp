@@ -3,6 +3,10 @@ Lograd common-mode kick under drive near P1dB, every active code
 .include board.spice
 .csparam supply={vdd}
 
+* one code a run, so that the codes run side by side
+.param code=7
+.csparam code_value={code}
+
 * two equal amplifiers on equal boards and drive, only the first one kicked, so that the
 * difference of their drains is the kick's response on the same time steps
 .param drive_dbm=-5
@@ -32,20 +36,18 @@ Ikick_s 0 vss pulse(0 5m 16n 5p 5p 15p 1)
 .control
 set num_threads=1
 save v(xpa.dp) v(xpa.dn) v(xpa_ref.dp) v(xpa_ref.dn)
-foreach code 1 2 3 4 5 6 7
-  let bit2 = $code ge 4
-  let bit1 = ($code - 4 * bit2) ge 2
-  let bit0 = $code - 4 * bit2 - 2 * bit1
-  let level0 = bit0 * supply
-  let level1 = bit1 * supply
-  let level2 = bit2 * supply
-  alter vcode0 dc = $&level0
-  alter vcode1 dc = $&level1
-  alter vcode2 dc = $&level2
-  tran 12p 176n 0 12p
-  let response = (v(xpa.dp) + v(xpa.dn) - v(xpa_ref.dp) - v(xpa_ref.dn)) / 2
-  wrdata kick_drive_$code response
-  destroy all
-end
+let bit2 = code_value ge 4
+let bit1 = (code_value - 4 * bit2) ge 2
+let bit0 = code_value - 4 * bit2 - 2 * bit1
+let level0 = bit0 * supply
+let level1 = bit1 * supply
+let level2 = bit2 * supply
+alter vcode0 dc = $&level0
+alter vcode1 dc = $&level1
+alter vcode2 dc = $&level2
+tran 12p 176n 0 12p
+let response = (v(xpa.dp) + v(xpa.dn) - v(xpa_ref.dp) - v(xpa_ref.dn)) / 2
+set code_text = "$&code_value"
+wrdata kick_drive_$code_text response
 .endc
 .end

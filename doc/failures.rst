@@ -355,6 +355,18 @@ Common-mode mu below 1
    resistor), with the chokes retuned from 9.3 to 7.0 nH. cm_mu_min is now
    1.08 at worst at tt.
 
+Common-mode mu of 1.002 with the wider units
+   With the 64 um units, the 3.4 nH input coil and the 300 ohm load, the
+   whole sign-off on the extracted core gave a common-mode mu of 1.002 at
+   ff_cold (at 4.8 GHz) and 1.016 at ff_cold_high_rc (at 6 GHz). A larger
+   input trap helped the first and hurt the second, and more or less damping
+   in the trap or the supply feed moved neither by more than 0.02. A 3.43 nH
+   coil across the drain damper's resistor, resonant with its two 0.155 pF
+   capacitors at 4.88 GHz, shorts the drains' common mode near the second
+   harmonic, and with the trap raised from 0.52 to 0.61 pF the common-mode
+   mu is at least 1.036 at the nine corners (sparam, extracted), at a cost
+   of 0.01 of differential mu at ff_cold.
+
 Singular matrix at the antenna pad
    ant sat between the output's series capacitor and the antenna's resonator
    with no DC path, so the operating point needed gmin stepping and the

@@ -9,7 +9,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 # benches whose circuit holds lograd_core, and so its extraction
-WITH_CORE = {"transmit", "sparam", "compression", "bias", "loop", "startup", "kick", "kick_drive", "core", "switch"}
+WITH_CORE = {"transmit", "sparam", "compression", "bias", "loop", "loop_sum", "loop_follower", "loop_level", "startup",
+             "kick", "kick_drive", "core", "switch", "code_step", "stress"}
 
 
 def rows_of(config):

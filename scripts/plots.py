@@ -41,8 +41,7 @@ def compression_plot():
     post = load_post("compression")
     figure, (gain_axis, power_axis) = plt.subplots(1, 2, figsize=(8, 3.6), dpi=80)
     for corner, style in zip(CORNERS, ("-", "--")):
-        trace = measure.read_columns(RF_RUNS / "compression" / corner / "compression.dat",
-                                     ["vout", "vsource", "isupply", "vsupply", "vbias"])
+        trace = measure.read_columns(RF_RUNS / "compression" / corner / "compression.dat", post.COLUMNS)
         rows = post.step_figures(trace)
         drive = measure.dbm(rows[:, 0])
         output = measure.dbm(rows[:, 1])

@@ -7,8 +7,9 @@ Lograd is a 2.4 GHz transmit power amplifier for the last stage of an IEEE 802.1
        ├─ lograd_match_in ─ gp, gn ─► lograd_core ─ dp, dn ─► lograd_match_out ─► ant
  rf_n ─┘        ▲          │ 7 units/side │             │ chokes, balun  ├─► ant_rtn
                 │ vbias    │ + replica    │             └────────────────┘
-           lograd_bias ◄──► rep_g, rep_d  │
-                ▲ en       └──────▲───────┘
+           lograd_bias ◄──► rep_g, rep_d, rep_cas
+             ▲ en  │ vcas  └──────▲───────┘
+             │     ▼              │
  code0..2 ─► lograd_switch ─ cas1, cas2, cas4
 ```
 
