@@ -48,9 +48,11 @@ benches: venv extract
 table: benches
 	$(PYTHON) scripts/table.py $(BENCHES)
 
-# datasheet plots from their own sign-off runs, and the layout picture
+# datasheet plots from their own sign-off runs, and the layout picture. Forcing ff_cold onto
+# the rows of tt alone (dc_power, pae_typical) makes signoff sim exit non-zero, so its status
+# is ignored and the plot script refuses any trace that is missing.
 plots: venv extract
-	signoff sim $(CONFIG) compression sparam model --corner tt,ff_cold --samples 0 -j 6 --out build/plots/rf
+	-signoff sim $(CONFIG) compression sparam model --corner tt,ff_cold --samples 0 -j 6 --out build/plots/rf
 	-signoff sim $(CONFIG) bias --corner ss_cold,tt,ff_cold --at temp=-40,27,85 --at vdd=1.62,1.8,1.98 \
 	  --samples 0 -j 6 --out build/plots/bias
 	$(PYTHON) scripts/plots.py

@@ -209,6 +209,14 @@ Cascode level followed the supply
    run from a threshold-over-resistor current, so the diode's Vgs and the
    resistor's drop hold about 1.41 to 1.71 V over the corners.
 
+Common-source device in triode at the trough at tt
+   The cascode level is the Vgs of a cascode finger at the peak current
+   density plus a fixed 0.18 V, which leaves the common-source device 0.29 V
+   of midp at the P1dB trough at ff_cold but only 0.07 to 0.14 V at tt and
+   the slow corners, where it leaves saturation for part of the cycle. The
+   rows are met there (P1dB at least 8.5 dBm, PAE at least 25.5 %), so the
+   level is left as it is.
+
 Cascode level short of vdd at 1.62 V
    Where the level's target lies above vdd (ss at 1.62 V) it stops about
    0.1 V below vdd (1.48 to 1.51 V) instead of within 20 mV, because the
@@ -283,7 +291,10 @@ Common-source drain pole at ss_hot
       take it back near 4.3 GHz.
 
    Not fixed. The drawn core keeps midp to minimum contacted strips and one
-   0.6 um strap a unit. The row stays listed with its figure.
+   0.6 um strap a unit. With the knee placed and the units widened to 64 um
+   under 100 um cascodes, the pole is 7.48 GHz at tt and 4.17 GHz at ss_hot
+   (core bench, folded extraction), where the units still carry the least
+   current. The row stays listed with its figure.
 
 Drawn core
 ----------

@@ -26,80 +26,114 @@ Lograd is a 2.4 GHz transmit power amplifier for the last stage of an IEEE 802.1
 
 ## Results
 
-The figures below come from the sign-off that `.ci/run` made in a clean clone (`make check`, which runs `signoff run signoff/lograd.toml`), over the nine corners of `signoff/lograd.toml`: the four locked ones (tt at 1.8 V and 27 C, ss_cold, ss_hot, ff_cold) and five crossings (each process with the opposite passive corner, and ff at 85 C and 1.62 V). lograd_core is simulated from its drawn layout, extracted by Magic with capacitance only and folded back into multi-finger devices, and every other block from its schematic. The model rows come from the Python model that the model bench fits at each corner from its own runs of the whole amplifier. The overdrive rows run at 1.62 and 1.98 V at every corner. 
+The figures below come from the whole sign-off (`make signoff`, which runs `signoff run` on both configurations) over the nine corners of `signoff/lograd.toml`: the four locked ones (tt at 1.8 V and 27 C, ss_cold, ss_hot, ff_cold) and five crossings (each process with the opposite passive corner, and ff at 85 C and 1.62 V). lograd_core is simulated from its drawn layout, extracted by Magic with capacitance only and folded back into multi-finger devices, and every other block from its schematic. The model rows come from the Python model that the model bench fits at each corner from its own runs of the whole amplifier. The overdrive rows run at 1.62 and 1.98 V at every corner, and overdrive_mismatch also over 30 mismatch samples at each locked corner.
+
 | Figure | Specification | tt | Worst corner | Bench |
 |---|---|---|---|---|
-| Output P1dB, code 111 | at least 5 dBm | 10.28 dBm | 7.33 dBm, ff_cold | compression |
-| PAE at P1dB, code 111 | at least 15 %, stretch 25 % at tt | 30.19 % | 16.28 %, ff_cold | compression |
-| DC power at P1dB, code 111 | at most 36 mW at tt | 34.24 mW | | compression |
-| Gain expansion, code 111 | at most 1.5 dB (project) | 0.03 dB | **2.88 dB, ss_cold (unmet)** | compression |
-| Shift of P1dB with the reference at -35 dBm | at most 0.3 dB (project) | 0.04 dB | 0.19 dB, ff_cold | compression |
-| Transmit gain, code 111, -20 dBm | at least 10 dB | 16.13 dB | 10.93 dB, ss_cold | transmit |
-| Largest non-harmonic line at the antenna | at most -40 dBc (project) | | -83.2 dBc, ss_cold | transmit |
-| Small-signal gain at 2.44 GHz, code 111 | at least 10 dB | 16.12 dB | 10.68 dB, ss_cold | sparam |
-| Smallest gain step, 001 to 111 | at least 0.5 dB | 1.25 dB | 1.18 dB, ff_hot_high_rc | sparam |
-| Stability factor mu, 0.5 to 6 GHz, every code | above 1 | | 1.070, ff_cold | sparam |
-| Common-mode mu, 0.5 to 6 GHz, every code | above 1 (project) | | 1.045, ff_cold | sparam |
-| S11 at 2.44 GHz, code 111 | stretch, at most -10 dB | -12.51 dB | -8.78 dB, ff_cold_high_rc (unmet, stretch) | sparam |
-| Replica gate overdrive | 22 to 46 mV | 39.7 mV (1.8 V) | **-55.1 mV, ff_cold_high_rc at 1.62 V (unmet)** | bias |
-| Replica gate overdrive, 30 mismatch samples | 22 to 46 mV | | **-62.7 mV, ff_cold at 1.62 V (unmet)** | bias |
-| Bias loop phase margin | at least 60 deg | | 63.1 deg, ff_cold_high_rc | loop |
-| Bias settling after power-up and wake-up | at most 10 us | 0.05 and 0.22 us | **no figure at eight corners (unmet)** | startup |
-| Common-mode ring-down, no drive, every code | at most 75 ns (project) | | 39.6 ns, ff_cold_high_rc | kick |
-| Common-mode ring-down, -5 dBm drive, every active code | at most 150 ns (project) | 49.5 ns | 70.0 ns, ff_cold_high_rc | kick_drive |
-| Output match loss, Q = 10 coils | at most 1.6 dB (project) | | 1.45 dB, ss_cold_low_rc | match_loss |
-| Cascode pole at quiescent | at least 6.1 GHz (project) | 7.40 GHz | **4.09 GHz, ss_hot (unmet)** | core |
-| Delay of en after a held 000 | 0.7 to 4 us (project) | | 0.76 us, ff_cold | switch |
-| Model output P1dB against the transistors, code 111 | at most 0.7 dB | 0.14 dB | 0.22 dB, ff_cold | model |
-| O-QPSK margin to the mask at P1dB, after the amplifier | at least 0 dB | 32.8 dB | 30.3 dB, ss_cold | model |
-| Smallest step of the model's gain, 001 to 111 | at least 0.5 dB (project) | 1.25 dB | 1.18 dB, ff_hot_high_rc | model |
+| Output P1dB, code 111 | at least 5 dBm | 10.31 dBm | 8.50 dBm, ss_cold_low_rc | compression |
+| PAE at P1dB, code 111 | at least 15 %, stretch 25 % at tt | 31.58 % | 19.84 %, ff_cold | compression |
+| DC power at P1dB, code 111 | at most 36 mW at tt | 33.05 mW | | compression |
+| Gain expansion, code 111 | at most 1.5 dB (project) | 0.32 dB | **2.08 dB, ss_hot (unmet)** | compression |
+| Shift of P1dB with the reference at -35 dBm | at most 0.3 dB (project) | 0.00 dB | 0.04 dB, ff_cold | compression |
+| Gate peak at the rated input of 3 dBm | at most 1.8 V (project) | 1.63 V | 1.75 V, ff_cold | stress |
+| Transmit gain, code 111, -20 dBm | at least 10 dB | 16.62 dB | 10.92 dB, ss_hot | transmit |
+| Largest non-harmonic line at the antenna | at most -40 dBc (project) | -74.7 dBc | -73.3 dBc, ss_cold_low_rc | transmit |
+| Small-signal gain at 2.44 GHz, code 111 | at least 10 dB | 16.57 dB | 10.72 dB, ss_hot | sparam |
+| Smallest gain step, 001 to 111 | at least 0.5 dB | 1.20 dB | 1.07 dB, ff_cold | sparam |
+| Stability factor mu, 0.5 to 6 GHz, every code | above 1 | 1.107 | 1.059, ff_cold | sparam |
+| Common-mode mu, 0.5 to 6 GHz, every code | above 1 (project) | 1.064 | 1.036, ff_cold | sparam |
+| S11 at 2.44 GHz, code 111 | stretch, at most -10 dB | -11.14 dB | -6.81 dB, ff_cold_high_rc (unmet, stretch) | sparam |
+| Replica gate overdrive | 22 to 46 mV | 30.2 to 31.4 mV | 29.7 mV at ss_cold and 1.62 V, 38.4 mV at ff_cold_high_rc and 1.98 V | bias |
+| Replica gate overdrive, 30 mismatch samples | 22 to 46 mV | | 24.1 mV, ss_cold at 1.62 V (sample 29); 41.4 mV at most | bias |
+| Replica loop phase margin | at least 60 deg | 76.6 deg | 73.5 deg, ff_cold | loop |
+| Summing amplifier, follower and cascode-level loops | at least 60 deg (project) | 75.6, 74.8, 85.2 deg | 65.6 deg (summing, ss_hot_low_rc) | loop_sum, loop_follower, loop_level |
+| Bias settling after power-up and wake-up | at most 10 us | 2.31 us | 4.77 us, ss_cold | startup |
+| Peak supply current in power-up and wake-up | at most 35 mA (project) | 13.5 mA | 29.0 mA, ff_cold | startup |
+| Replica level dip, line and vbias settling in a code step | 10 mV, 5 us, 1 us (project, ss_cold and ff_cold) | | 2.7 mV, 2.11 us, 0.04 us | code_step |
+| vbias excursion in a code step | at most 15 mV (project, ss_cold and ff_cold) | | 11.6 mV, ff_cold | code_step |
+| Common-mode ring-down, no drive, every code | at most 75 ns (project) | 31.6 ns | 44.9 ns, ff_cold_high_rc | kick |
+| Common-mode ring-down, -5 dBm drive, every active code | at most 150 ns (project) | 54.0 ns | 71.7 ns, ff_cold_high_rc | kick_drive |
+| Output match loss, Q = 10 coils | at most 1.6 dB (project) | 1.43 dB | 1.55 dB, ss_cold_low_rc | match_loss |
+| Cascode pole at quiescent | at least 6.1 GHz (project) | 7.48 GHz | **4.17 GHz, ss_hot (unmet)** | core |
+| Delay of en after a held 000 | 0.7 to 4 us (project) | 1.03 us | 0.76 us, ff_cold | switch |
+| Model output P1dB against the transistors, code 111 | at most 0.7 dB | 0.01 dB | 0.20 dB, ff_cold_high_rc | model |
+| O-QPSK margin to the mask at P1dB, after the amplifier | at least 0 dB | 31.9 dB | 30.4 dB, ss_hot_low_rc | model |
+| Smallest step of the model's gain, 001 to 111 | at least 0.5 dB (project) | 1.20 dB | 1.07 dB, ff_cold | model |
 
-Every unmet row is listed with its figure and reason in `signoff/pending`, which CI prints. Three planted faults were caught in the same runs: a hold resistor ten times too short in lograd_switch (row enable_hold), the drivers of code1 and code2 wired to each other's cascode-gate line (row model_gain_step, -7.9 dB at tt), and, in the core's configuration, the replica's cascode drawn onto cas1 (LVS). The replica's reference is still the first cut's, a beta multiplier that holds a fixed inversion level, so the overdrive falls at the cold corners, rises at the hot ones and follows the supply. A threshold-referenced reference that holds every overdrive row is drawn up in `cells/candidates/lograd_bias_knee.spice` and described below. It is not placed yet, because the power stage around it loses PAE at ff_cold.
+Every unmet row is listed with its figure and reason in `signoff/pending`, which CI prints: the gain expansion at ss_hot and the cascode pole at ss_hot, each with its attempts in `doc/failures.rst`. Three planted faults were caught in the same runs: a hold resistor ten times too short in lograd_switch (row enable_hold), the drivers of code1 and code2 wired to each other's cascode-gate line (row model_gain_step), and, in the core's configuration, the replica's cascode drawn onto cas1 (LVS).
 
-The datasheet, `doc/datasheet.rst`, gives every row at tt and at its worst corner with its source, the pins, ratings and operating conditions, the gain and current of every code, the harmonics, the model and the comparison with the published design. Its plots are made by `make plots` (`scripts/plots.py`) from its own `signoff sim` runs with the extracted core.
+The datasheet, `doc/datasheet.rst`, gives every row at tt and at its worst corner with its source, the pins, ratings and operating conditions, the gain and current of every code, the harmonics, the device extremes at P1dB, the model and the comparison with the published design. Its plots are made by `make plots` (`scripts/plots.py`) from their own `signoff sim` runs with the extracted core.
 
 ![Gain, output power and PAE of code 111 against drive](doc/compression.png)
 
 The drawn core has its own configuration, `signoff/lograd_core.toml` (kind analog), which ends in SIGNOFF PASS: Magic DRC with the kit's full rules and the kit's KLayout deck find no error, netgen matches the layout to `cells/lograd_core.spice`, and the core bench on Magic's own extraction gives a smallest step of the short-circuit drain current of 1.34 dB (row core_gain_step, at least 0.5 dB) at tt, ss_hot and ff_cold.
 
+### The stage across the current spread
+
+The replica holds the units at a constant overdrive, which holds their inversion level and not their current: the quiescent current of a side spans 0.54 to 2.4 times tt, from ss_hot to ff_cold. The gain binds at ss_hot and the PAE at P1dB at ff_cold. Three changes hold both ends:
+
+- The enabled cascode gates sit at vcas, a level from lograd_bias referred to vss (the Vgs of a cascode finger at the units' peak current density, plus 0.18 V over poly), 1.41 to 1.71 V over the corners. With the gate at vdd the cascode reached its knee first at ff_cold. At P1dB at ff_cold the midp trough is now 0.29 V and the PAE rose by about 5 points. The replica's and the knee's cascodes sit on rep_cas, a separate copy of the level, so that a code step's charge on the lines never reaches the replica.
+- The units are 64 um of common-source device under 100 um of cascode (48 and 80 um before), for the gain at ss_hot.
+- The drain load is 300 ohm differential, where the Q = 10 chokes keep the output loss under 1.6 dB at every corner.
+
+Shunt feedback from drain to gate and an overdrive tilted lower at ff_cold were tried side by side with these and are not placed: the feedback traded 0.4 dB of gain at ss_hot for each point of PAE at ff_cold, and the tilt gave 0.2 points and rested on an absolute resistor. At tt and the slow corners the midp trough at P1dB falls to 0.07 to 0.14 V, so there the common-source device leaves saturation at the trough. The compression bench prints the drain peak, the midp trough, the cascode gate's low point and vcas at the P1dB drive:
+
+| Corner | Drain peak (V) | midp trough (V) | Cascode gate low (V) | vcas (V) |
+|---|---|---|---|---|
+| tt | 3.16 | 0.11 | 1.52 | 1.53 |
+| ss_cold | 2.72 | 0.11 | 1.50 | 1.51 |
+| ss_hot | 2.78 | 0.07 | 1.47 | 1.48 |
+| ff_cold | 3.15 | 0.29 | 1.54 | 1.55 |
+| ff_hot_high_rc | 3.36 | 0.10 | 1.40 | 1.41 |
+
 ### Replica reference
 
-| Corner | First cut, 300 samples: mean, sigma, worst | Knee candidate, 300 samples: mean, sigma, worst |
-|---|---|---|
-| ss_cold, 1.62 V | -4.35, 4.48, -19.69 mV (sample 221) | 30.93, 1.85, 26.38 mV (sample 156) |
-| ss_cold, 1.98 V | 53.58, 3.00, 62.30 mV (sample 88) | 33.14, 1.84, 28.63 mV (sample 85) |
-| ff_cold, 1.62 V | -55.22, 3.50, -66.74 mV (sample 221) | 37.50, 1.71, 42.16 mV (sample 296) |
-| ff_cold, 1.98 V | 3.52, 2.30, -3.78 mV (sample 221) | 38.34, 1.74, 42.85 mV (sample 296) |
+The replica's reference is a threshold-referenced knee: a device of the replica's geometry whose gate an extractor of long devices holds at its threshold plus 34 mV, with its drain on a cascode at rep_cas like the replica's, mirrored twice into rep_d. The overdrive is 29.7 to 38.4 mV at every corner and supply end, within 29.5 to 38.5 mV, which keeps 4 sigma of mismatch (sigma near 1.85 mV) inside 22 to 46 mV. Moving vcas and rep_cas together by 0.1 V moves it by 3.4 to 9.2 mV (bias bench with both levels shifted, extracted, run once and not in CI), so the level generator's own spread is part of the overdrive's. The bias block with its replica and the level generator draws 1.80 to 1.96 mA at tt (1.62 to 1.98 V), 1.29 mA at ss_hot and 3.87 mA at ff_cold.
 
-These come from `make mismatch` (300 samples of the bias bench at ss_cold and ff_cold, both supply ends, extracted core), once on the committed cell, where 1199 of 1200 samples miss 22 to 46 mV, and once with the candidate copied over `cells/lograd_bias.spice`, where none misses. On its own, the candidate gives 30.9 to 38.4 mV at ss, tt and ff, at -40, 27 and 85 C and at both supply ends, and 2.14 mA for the bias block with its replica at tt. Its sensitivity budget is 2.02 mV sigma against the 1.33 mV of the plan.
+`make mismatch` ran 300 samples of the bias bench (seeds 1 to 300) at each locked corner and supply end on the extracted core, and none of the 2400 lies outside 22 to 46 mV:
+
+| Corner | Mean | Sigma | Lowest, sample | Highest, sample |
+|---|---|---|---|---|
+| tt, 1.62 V | 31.39 mV | 1.89 mV | 25.76 mV, 64 | 35.94 mV, 211 |
+| tt, 1.98 V | 30.16 mV | 1.93 mV | 24.77 mV, 64 | 35.22 mV, 99 |
+| ss_cold, 1.62 V | 29.68 mV | 1.92 mV | 23.88 mV, 64 | 34.51 mV, 49 |
+| ss_cold, 1.98 V | 31.37 mV | 1.91 mV | 25.80 mV, 64 | 36.04 mV, 69 |
+| ss_hot, 1.62 V | 37.06 mV | 1.91 mV | 31.34 mV, 64 | 41.76 mV, 211 |
+| ss_hot, 1.98 V | 36.68 mV | 1.94 mV | 31.27 mV, 64 | 41.71 mV, 99 |
+| ff_cold, 1.62 V | 37.27 mV | 1.79 mV | 31.91 mV, 64 | 41.63 mV, 49 |
+| ff_cold, 1.98 V | 37.93 mV | 1.82 mV | 32.74 mV, 64 | 42.48 mV, 99 |
+
+The sigma is 1.79 to 1.94 mV, a little over the 1.85 mV of the plan at the slow corners and tt, so ss_cold at 1.62 V sits 4 sigma from 22 mV only just (29.68 less 7.68 mV).
+
+The loops of lograd_bias each have a bench of their own, opened at a gate with the real load on both sides by a two-run voltage and current injection: the replica loop (loop, crossing 13 to 37 MHz), the knee's summing amplifier (loop_sum), the mirror-gate follower (loop_follower) and the cascode level's threshold reference (loop_level).
 
 ### Crossings
 
-`make crossings` runs the shortest bench of each block (core, bias, loop, switch, match_loss and sparam) at ss_cold and at the five crossing corners, outside CI. The last run gave: gain at least 10.63 dB, gain steps at least 1.18 dB, mu at least 1.108, common-mode mu at least 1.045, output loss at most 1.45 dB, en hold 0.77 to 1.64 us and loop phase margin at least 63.1 deg. It missed the overdrive (-55.1 to 98.3 mV), the cascode pole (4.09 GHz at ss_hot_low_rc) and the stretch S11 (-8.79 dB at ff_cold_high_rc). Every one of these corners is also in the sign-off, so each case stays a row.
+Every crossing corner is in the sign-off, so every bench runs there and each case is a row. `make crossings` runs the shortest bench of each block (core, bias, the four loops, switch, match_loss and sparam) at ss_cold and the five crossings outside CI.
 
 ### Drawn core
 
 ![The drawn core](doc/layout_core.png)
 
-`make gds` draws lograd_core with `scripts/draw_core.py` into `build/gds/lograd_core.gds` (150.0 um x 28.0 um). The common-source fingers (4 um x 0.15 um) form one row and the cascode fingers (10 um x 0.5 um, inside the thick-oxide marker) the row above, each unit's sixteen common-source fingers directly under its ten cascode fingers. Each side holds its units in the order 4 2 4 1 4 2 4 and the two sides mirror each other about the replica at the centre. Every island ends in a dummy finger whose terminals all sit on one net. Gates enter from below on met2, drains leave from above on met3, and the vss strap lies between them. A substrate tap ring surrounds the array.
+`make gds` draws lograd_core with `scripts/draw_core.py` into `build/gds/lograd_core.gds` (150.0 um x 28.0 um). The common-source fingers (4 um x 0.15 um) form one row and the cascode fingers (10 um x 0.5 um, inside the thick-oxide marker) the row above, each unit's sixteen common-source fingers directly under its ten cascode fingers. Each side holds its units in the order 4 2 4 1 4 2 4 and the two sides mirror each other about the replica at the centre. Every island ends in a dummy finger whose terminals all sit on one net. Gates enter from below on met2, drains leave from above on met3, and the vss strap lies between them. The replica's cascode gate line is its own port, rep_cas. A substrate tap ring surrounds the array.
 
-`make extract` extracts the layout with `signoff extract` and folds Magic's 446 fingers into 34 multi-finger devices with every capacitance kept (`scripts/fold_extracted.py`). The compression bench took 139 s at tt on the folded netlist, against 115 s on the schematic.
+`make extract` extracts the layout with `signoff extract` and folds Magic's 446 fingers into 34 multi-finger devices with every capacitance kept (`scripts/fold_extracted.py`, which refuses any instance parameter that it does not carry). The compression bench took 139 s at tt on the folded netlist against 115 s on the schematic. The threshold probes of the benches are a unit device's own instance, because the kit's corner threshold term follows an instance's total width (see the notes on design failures).
 
 ### CI time
 
-A clean clone of the commit before this README's last edit, with an empty HOME, passed `.ci/run` in 25.4 minutes on 8 cores: 72 tests, SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the amplifier with both circuit faults caught, and 131.5 core-minutes in 362 runs, faults not counted. The fault runs took 5 minutes of that, most of it the model bench again at every corner for the swapped-driver fault. `.ci/run` prints this table each time (`scripts/bench_minutes.py`).
+The whole sign-off in the work tree (`make signoff`, both configurations) took 31 minutes on 8 cores with 150.4 core-minutes in 400 runs, while other runs shared the machine: the amplifier's rows took 23.0 minutes and its two faults 6.9 minutes, most of them the model bench again at every corner for the swapped-driver fault. Since that run the kick benches run each code on its own, which spreads them over the cores, because each driven kick took 6.4 to 7.5 core-minutes a corner against the plan's 6. `.ci/run` prints each bench's core-minutes (`scripts/bench_minutes.py`):
 
 | Bench | Core-minutes a corner | Nine corners, samples included |
 |---|---|---|
-| kick_drive | 4.5 to 7.3 | 58.2 |
-| compression | 1.8 to 2.3 | 19.9 |
-| model | 1.7 to 2.5 | 19.5 |
-| kick | 1.8 to 2.2 | 17.9 |
-| bias (30 samples at two supplies at each locked corner) | 1.5 to 1.7 locked, 0.1 crossing | 6.8 |
-| transmit | 0.5 to 0.8 | 6.2 |
-| every other bench | under 0.25 | 3.0 |
+| kick_drive | 6.4 to 7.5 | 61.4 |
+| compression | 3.0 to 3.4 | 29.4 |
+| kick | 2.2 to 2.4 | 20.8 |
+| model | 2.1 to 2.2 | 19.4 |
+| bias (30 samples at two supplies at each locked corner) | 1.9 to 2.0 locked, 0.1 crossing | 8.1 |
+| transmit | 0.6 to 0.7 | 5.6 |
+| every other bench | under 0.45 | 5.6 |
 
-The same benches without the model took about 112 core-minutes in this run against 80.9 in the clean-clone run of the last release, and 127.5 in an earlier clean clone of this one, with no change to them but the S-parameter grid, so the machine's speed varies by about 1.6 times between runs. kick_drive is over the plan's 6 core-minutes a bench at several corners (3.6 to 5.7 in the last release's run). Its step does not set its time: at 16 and 20 ps it took as long as at 12 ps, because ngspice's own step control governs (see the notes on design failures).
+The compression bench costs 1.5 times what it did before, because it reads P1dB on 0.1 dB steps.
 
 ## Bench environment
 
@@ -119,13 +153,14 @@ Every bench places the amplifier in the same package and board, described in `be
 |---|---|---|---|
 | Supply | 1 V | 1.8 V (1.62 to 1.98 V) | The kit's core supply. The cascodes are g5v0d10v5 devices, so each drain can swing near twice the supply. |
 | Power control | Switch devices in the power path | The segments' cascode gates are switched, and every common-source gate stays on the input | The input capacitance and the input match change little with the code. |
-| Bias | A diode fed through a resistor | A replica stack regulated by an amplifier, fed from a reference of MOS devices only | A reference of the form V/R moves with the poly resistors by about 14 %, independently of the transistors. The knee candidate biases its extractor from one poly resistor, but its output moves by only -1.25 and +0.5 mV at tt for a resistor 14 % off. |
-| Cascode gates | At the supply | Enabled at vcas, a level referred to vss from the bias block: a cascode finger's Vgs at the peak current density plus the common-source Vdsat and 50 mV, or the supply where that lies above it | With the gate at vdd the cascode reaches its knee first at ff_cold, so the compression there was the cascode's and not the supply's. The lower gate leaves the common-source device just saturated at the trough, which lifts the PAE at P1dB at ff_cold by about 4 points and lowers the DC power at tt. |
+| Bias | A diode fed through a resistor | A replica stack regulated by an amplifier, fed from a threshold-referenced knee | A reference of the form V/R moves with the poly resistors by about 14 %, independently of the transistors. The knee's extractor is biased from one poly resistor, but its output moves by only -1.25 and +0.5 mV at tt for a resistor 14 % off, and its summing network uses resistor ratios only. |
+| Cascode gates | At the supply | Enabled at vcas, a level referred to vss from the bias block: a cascode finger's Vgs at the peak current density plus the common-source Vdsat and 50 mV, or the supply where that lies above it | With the gate at vdd the cascode reaches its knee first at ff_cold, so the compression there was the cascode's and not the supply's. The lower gate leaves the common-source device saturated at the trough at ff_cold, which lifts the PAE at P1dB there by about 5 points and lowers the DC power at tt. |
 | Networks | Board parts and the kit's spiral models | Lumped coils with a Q of 10 on chip, kit capacitors and resistors | The whole amplifier is one block for the radio's designers. |
 | Output return | Shared ground | The antenna returns on its own pad (`ant_rtn`) | The output current stays out of the vss bond wire. |
 | Common mode | Not treated | A series trap at the input coil's centre tap and a resistive damper between the drains | The stage has no tail and the lattice balun is nearly open to the common mode, so the common mode has the full gain of the stage. |
-| Overdrive | Not given | Tilted inside 22 to 46 mV, from about 30 mV at tt and 1.98 V to about 38 mV at ss_hot, and about 34 mV at ff_cold against 38 mV for a flat reference | At a flat overdrive the units' quiescent current spans 0.54 to 2.4 times tt, and the PAE at P1dB binds at ff_cold. A poly resistor of about 6 ohm in the knee's source lowers the overdrive by the knee's own current, so the tilt follows the current density. It rests on that resistor's absolute value, which moves the overdrive at ff_cold by about 2.3 mV between the passive corners. |
-| Bias current | Not given | More than 1 mA, most of it in the replica | The replica is 25 um2 for matching. The unit bench gives 0.39 mA for 48 um at 34 mV of overdrive at tt (schematic), so the 168 um replica alone carries about 1.4 mA. |
+| Bias current | Not given | About 2 mA at tt, most of it in the replica and the knee | The replica is 25 um2 and the knee 12.6 um2 for matching, and both run at the units' current density. |
+| Stage | Not given | 64 um units at a constant overdrive of about 34 mV, a 300 ohm load, no feedback | The constant overdrive spreads the quiescent current 0.54 to 2.4 times tt, so the units' width sets the gain at ss_hot and the cascode level the PAE at ff_cold. Shunt feedback was tried and cost gain at ss_hot for each point of PAE. |
+| Second harmonic | Not treated | A 3.43 nH coil across the drain damper's resistor, resonant at 4.88 GHz | The drains' second harmonic is common mode, and the short raises the common-mode mu near 4.5 GHz at ff_cold. |
 
 ## Using it
 
@@ -153,7 +188,7 @@ After `make`, one bench at one corner runs with `signoff sim signoff/lograd.toml
 
 | Folder | Contents |
 |---|---|
-| `cells/` | One hand-written SPICE subcircuit a block, the top `lograd_pa.spice`, and in `candidates/` the knee reference that is not placed yet |
+| `cells/` | One hand-written SPICE subcircuit a block and the top `lograd_pa.spice` |
 | `models/` | The coil model (Q = 10 at 2.44 GHz), the only ideal element of the amplifier |
 | `benches/` | ngspice decks, the board and package models they share, their post scripts, and the model bench (`model.py`, which runs `sparam.sp` and `model_drive.sp` itself) |
 | `lograd/` | Measurement code that the post scripts call, the behavioural model (`model.py`) and the O-QPSK record and mask (`oqpsk.py`) |
