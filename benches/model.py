@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Lograd model bench"""
+import argparse
 import json
 import os
 import subprocess
@@ -181,13 +182,29 @@ def ladder(run, vdd, gains, centre_dbm):
     return models, fits
 
 
+def smallest_step_db(gains):
+    """Smallest rise of the gain from one code to the next"""
+    return min(gains[b] - gains[a] for a, b in zip(CODES, CODES[1:]))
+
+
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--gains-only", action="store_true",
+                        help="stop after the model's small-signal gain of every code")
+    options = parser.parse_args()
     run = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     (run / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
 
-    # small-signal gain of every code, then the transistors' P1dB of code 111
+    # small-signal gain of every code, which the model takes as its gain g
     gains = small_signal(run)
+    if options.gains_only:
+        for code in CODES:
+            print(f"code {code}: gain {gains[code]:6.2f} dB")
+        print(f"gain_step_db = {smallest_step_db(gains):.3f}")
+        return
+
+    # the transistors' P1dB of code 111
     transistor_p1db, transistor_input_p1db = fine_sweep(run, gains["111"])
     print(f"model: transistors give {transistor_p1db:.3f} dBm at {transistor_input_p1db:.3f} dBm input", flush=True)
 
@@ -217,7 +234,7 @@ def main():
     print(f"pae_pct = {float(top.pae_pct(input_p1db)):.2f}")
     for code in CODES:
         print(f"quiescent_ma = {1e3 * models[code].supply.quiescent_a:.3f}")
-    print(f"gain_step_db = {min(gains[b] - gains[a] for a, b in zip(CODES, CODES[1:])):.3f}")
+    print(f"gain_step_db = {smallest_step_db(gains):.3f}")
 
     # O-QPSK record at the model's input P1dB, before and after the amplifier
     record = oqpsk.record(RECORD_CHIPS, RECORD_SEED) * np.sqrt(model.watts(input_p1db))

@@ -177,9 +177,9 @@ XMoffs sum_a en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 
 
 * Cascode gate level
 
-* The enabled cascode gates sit at vcas, referred to vss: the Vgs of a cascode finger at the
-* units' peak current density (about 40 uA/um), plus the common-source Vdsat at the peak, plus
-* 50 mV. Each level is a diode-connected g5v0d10v5 finger over a poly resistor that drops the
+* The enabled cascode gates sit at vcas, referred to vss: the Vgs of a cascode finger at 40 uA/um,
+* above the units' peak current density (about 30 uA/um in the 100 um cascodes) so that the level
+* errs high, plus the common-source Vdsat at the peak, plus 50 mV. Each level is a diode-connected g5v0d10v5 finger over a poly resistor that drops the
 * Vdsat and the margin. The lines and the replica have separate stacks, so a code step's charge
 * sharing on vcas never reaches rep_cas, and the unloaded rep_cas is up before the replica loop acts.
 * Where the target lies above vdd (ss at 1.62 V) the level stops about 0.1 V below vdd.
@@ -198,7 +198,7 @@ XCcas_b cas_b vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * start the threshold loop from the bias line, a trickle of about 0.5 uA
 XMcas_start cas_pg nb vss vss sky130_fd_pr__nfet_01v8 l=4 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* line level. Two 40/1 lvt feeds give 40 uA, the peak density in one 1 um finger, and stay
+* line level. Two 40/1 lvt feeds give 40 uA, 40 uA/um in one 1 um finger, and stay
 * saturated close to vdd. 14 um of poly (about 4.5 kohm) drops the Vdsat and the margin, 0.18 V.
 * The 10 pF reservoir holds a code step's dip to about 0.5 V.
 XMcas_pa0 vcas cas_pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58

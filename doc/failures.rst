@@ -446,6 +446,18 @@ Gain at 2.44 GHz read between two sweep points
    now steps by 20 MHz, which has 2.44 GHz on its grid, and the model bench
    runs the same deck.
 
+Sign-off near 31 minutes with the rebalanced stage
+   The whole sign-off in the work tree took 31 minutes (150.4 core-minutes,
+   other runs sharing the machine): the 0.1 dB grid made the compression
+   bench 1.5 times longer, and each driven kick ran its seven codes in one
+   run of 6.4 to 7.5 core-minutes, which started late and set the end. The
+   kick benches now run one code a run (the row's ``at = {code = ...}``), and
+   a clean clone then took 25.2 minutes, its rows 17.9 instead of 23.0
+   minutes, with the same values. The swapped-driver fault still reran the
+   whole model bench at every corner (6.2 minutes), so its row reads the
+   model's gains from ``model_gain``, the model bench stopped after the
+   S-parameters, which runs in seconds.
+
 Model
 -----
 

@@ -24,7 +24,7 @@ def rows_of(config):
 
 def source(figure):
     bench = figure.split(".")[0]
-    if bench == "model":
+    if bench in ("model", "model_gain"):
         return "model"
     return "extracted" if bench in WITH_CORE else "schematic"
 

@@ -31,5 +31,6 @@ def test_limit_wording():
 
 def test_source_of_each_figure():
     assert table.source("model.p1db_error_db") == "model"
+    assert table.source("model_gain.gain_step_db") == "model"
     assert table.source("compression.p1db_dbm") == "extracted"
     assert table.source("match_loss.loss_db") == "schematic"

@@ -58,7 +58,7 @@ The figures below come from the whole sign-off (`make signoff`, which runs `sign
 | Delay of en after a held 000 | 0.7 to 4 us (project) | 1.03 us | 0.76 us, ff_cold | switch |
 | Model output P1dB against the transistors, code 111 | at most 0.7 dB | 0.01 dB | 0.20 dB, ff_cold_high_rc | model |
 | O-QPSK margin to the mask at P1dB, after the amplifier | at least 0 dB | 31.9 dB | 30.4 dB, ss_hot_low_rc | model |
-| Smallest step of the model's gain, 001 to 111 | at least 0.5 dB (project) | 1.20 dB | 1.07 dB, ff_cold | model |
+| Smallest step of the model's gain, 001 to 111 | at least 0.5 dB (project) | 1.20 dB | 1.07 dB, ff_cold | model_gain |
 
 Every unmet row is listed with its figure and reason in `signoff/pending`, which CI prints: the gain expansion at ss_hot and the cascode pole at ss_hot, each with its attempts in `doc/failures.rst`. Three planted faults were caught in the same runs: a hold resistor ten times too short in lograd_switch (row enable_hold), the drivers of code1 and code2 wired to each other's cascode-gate line (row model_gain_step), and, in the core's configuration, the replica's cascode drawn onto cas1 (LVS).
 
@@ -121,17 +121,17 @@ Every crossing corner is in the sign-off, so every bench runs there and each cas
 
 ### CI time
 
-The whole sign-off in the work tree (`make signoff`, both configurations) took 31 minutes on 8 cores with 150.4 core-minutes in 400 runs, while other runs shared the machine: the amplifier's rows took 23.0 minutes and its two faults 6.9 minutes, most of them the model bench again at every corner for the swapped-driver fault. Since that run the kick benches run each code on its own, which spreads them over the cores, because each driven kick took 6.4 to 7.5 core-minutes a corner against the plan's 6. `.ci/run` prints each bench's core-minutes (`scripts/bench_minutes.py`):
+A clean clone with an empty HOME passed `.ci/run` in 25.2 minutes on 8 cores: 76 tests, SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the amplifier with both circuit faults caught, and 140.9 core-minutes in 517 runs. The amplifier's rows took 17.9 minutes and its two faults 6.2 minutes, most of that the whole model bench again at every corner for the swapped-driver fault. Since that run the fault reruns `model_gain`, which gives the model's small-signal gain of every code alone and runs in seconds, so the faults take about a minute. Its figures are those of the work-tree sign-off above, value for value. The kick benches run each code on its own, which spreads them over the cores. `.ci/run` prints each bench's core-minutes (`scripts/bench_minutes.py`):
 
 | Bench | Core-minutes a corner | Nine corners, samples included |
 |---|---|---|
-| kick_drive | 6.4 to 7.5 | 61.4 |
-| compression | 3.0 to 3.4 | 29.4 |
-| kick | 2.2 to 2.4 | 20.8 |
-| model | 2.1 to 2.2 | 19.4 |
-| bias (30 samples at two supplies at each locked corner) | 1.9 to 2.0 locked, 0.1 crossing | 8.1 |
-| transmit | 0.6 to 0.7 | 5.6 |
-| every other bench | under 0.45 | 5.6 |
+| kick_drive | 5.7 to 6.6 | 55.3 |
+| compression | 3.0 to 3.2 | 27.9 |
+| kick | 2.1 to 2.2 | 19.3 |
+| model | 1.9 to 2.2 | 18.9 |
+| bias (30 samples at two supplies at each locked corner) | 1.8 to 2.1 locked, 0.1 crossing | 8.4 |
+| transmit | 0.6 to 0.7 | 5.8 |
+| every other bench | under 0.5 | 5.4 |
 
 The compression bench costs 1.5 times what it did before, because it reads P1dB on 0.1 dB steps.
 
