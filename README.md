@@ -26,7 +26,7 @@ Lograd is a 2.4 GHz transmit power amplifier for the last stage of an IEEE 802.1
 
 ## Results
 
-The figures below come from the whole sign-off (`make signoff`, which runs `signoff run` on both configurations) over the nine corners of `signoff/lograd.toml`: the four locked ones (tt at 1.8 V and 27 C, ss_cold, ss_hot, ff_cold) and five crossings (each process with the opposite passive corner, and ff at 85 C and 1.62 V). lograd_core is simulated from its drawn layout, extracted by Magic with capacitance only and folded back into multi-finger devices, and every other block from its schematic. The model rows come from the Python model that the model bench fits at each corner from its own runs of the whole amplifier. The overdrive rows run at 1.62 and 1.98 V at every corner, and overdrive_mismatch also over 30 mismatch samples at each locked corner.
+The figures below come from the whole sign-off (`make signoff`, which runs `signoff run` on both configurations) over the nine corners of `signoff/lograd.toml`: the four locked ones (tt at 1.8 V and 27 C, ss_cold, ss_hot, ff_cold) and five crossings (each process with the opposite passive corner, and ff at 85 C and 1.62 V). lograd_core is simulated from its drawn layout, extracted by Magic with capacitance only and folded back into multi-finger devices, and every other block from its schematic. The model rows come from the Python model that the model bench fits at each corner from its own runs of the whole amplifier. The run was `make signoff` in the work tree on the design of commit 8d0125d, and the clean clones below gave the same values. The overdrive rows run at 1.62 and 1.98 V at every corner, and overdrive_mismatch also over 30 mismatch samples at each locked corner.
 
 | Figure | Specification | tt | Worst corner | Bench |
 |---|---|---|---|---|
@@ -121,7 +121,7 @@ Every crossing corner is in the sign-off, so every bench runs there and each cas
 
 ### CI time
 
-A clean clone with an empty HOME passed `.ci/run` in 25.2 minutes on 8 cores: 76 tests, SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the amplifier with both circuit faults caught, and 140.9 core-minutes in 517 runs. The amplifier's rows took 17.9 minutes and its two faults 6.2 minutes, most of that the whole model bench again at every corner for the swapped-driver fault. Since that run the fault reruns `model_gain`, which gives the model's small-signal gain of every code alone and runs in seconds, so the faults take about a minute. Its figures are those of the work-tree sign-off above, value for value. The kick benches run each code on its own, which spreads them over the cores. `.ci/run` prints each bench's core-minutes (`scripts/bench_minutes.py`):
+A clean clone of 27af67d with an empty HOME passed `.ci/run` in 21.0 minutes on 8 cores: 76 tests, SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the amplifier with both circuit faults caught, and 155.0 core-minutes in 526 runs. The amplifier's rows took 19.7 minutes and its two faults 22 s, because the swapped-driver fault reruns `model_gain`, which gives the model's small-signal gain of every code alone. An earlier clean clone of 8d0125d, whose fault reran the whole model bench at every corner, took 25.2 minutes, 6.2 of them for the faults. Both gave the figures of the work-tree sign-off above, value for value. The kick benches run each code on its own, which spreads them over the cores. `.ci/run` prints each bench's core-minutes (`scripts/bench_minutes.py`):
 
 | Bench | Core-minutes a corner | Nine corners, samples included |
 |---|---|---|
