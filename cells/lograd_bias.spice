@@ -216,16 +216,27 @@ XRcas_sr cas_sr vss vss sky130_fd_pr__res_high_po w=1 l=14
 XCrep_cas rep_cas vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * hold the replica gate low until vcas is up, so that the units never see a full vbias while
-* their lines rise. The sense inverter is skewed up and lets go near 1 V. It then latches, because
-* a code step's charge sharing dips vcas by up to 0.5 V, and only vcas falling to vss with en
-* low overpowers the latch. A 4 um pfet against a 0.42/1 nfet sets the high threshold, and the
-* 0.42 um latch device is weak enough for that pfet to reset it.
-XMcas_hp cas_hold vcas vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* their lines rise. The sense inverter is skewed up and lets go at 0.77 to 1.34 V over the
+* corners, below the settled level (1.41 V at least), then latches. The latch cuts the sense
+* pull-up, because a code step dips vcas by up to 0.56 V, which at 1.98 V and 85 C leaves the
+* sense pfet strong enough to flip a ratioed latch. A 4 um pfet against a 0.42/1 nfet sets the
+* high threshold, and the 8 um cut device keeps it.
+XMcas_hc cas_hc cas_ok vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMcas_hp cas_hold vcas cas_hc vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMcas_hn cas_hold vcas vss vss sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMcas_op cas_ok cas_hold vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMcas_on cas_ok cas_hold vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMcas_latch cas_hold cas_ok vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMcas_hold rep_g cas_hold vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* reset the latch through cas_ok, with en low or with vcas below an nfet threshold. en rises
+* with vdd at power-up, so only the second resets it there. The 0.42/4 pfet against a 2 um nfet
+* trips at 0.49 to 0.64 V, well under the lowest dip (0.86 V), and draws nothing with vcas up.
+* The 1 um reset devices overpower the inverter's 1 um pfet.
+XMcas_lp cas_low vcas vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMcas_ln cas_low vcas vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcas_rl cas_ok cas_low vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcas_re cas_ok enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * switch the levels off with en low, 2 um like the block's other pull-downs
 XMoffcp cas_pg en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
