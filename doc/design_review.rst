@@ -305,3 +305,9 @@ listed in ``signoff/pending`` with its figure.
      - Rows ``overdrive``, ``overdrive_mismatch`` and ``overdrive_crossing``
        with vcas in place. Moving both levels by 0.1 V either way moves the
        overdrive by 4 to 11 mV (recorded once, not in CI).
+   * - R32
+     - medium
+     - 1 nH bond wires on rf_p and rf_n make the stage oscillate in common
+       mode far above the band at ff_cold without drive.
+     - The input is specified at the pads, with no bond wire.
+     - Datasheet operating conditions, no bench.

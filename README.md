@@ -141,7 +141,7 @@ Every bench places the amplifier in the same package and board, described in `be
 
 | Element | Model |
 |---|---|
-| Source | Two 25 Ω halves in antiphase, referenced to the board ground, with the tone's envelope ramped in |
+| Source | Two 25 Ω halves in antiphase at the input pads, with no bond wire, referenced to the board ground, with the tone's envelope ramped in |
 | vdd | One bond wire, 1 nH and 0.1 Ω, from an ideal 1.8 V board supply |
 | vss | Two bond wires in parallel, 0.5 nH and 0.1 Ω |
 | Antenna | 50 Ω radiation resistance in a series resonator at 2.44 GHz (loaded Q of 2), reached through 1 nH bond wires on ant and on ant_rtn |
