@@ -294,7 +294,7 @@ listed in ``signoff/pending`` with its figure.
      - A code step dips vcas by charge sharing and reaches the replica.
      - The replica's and the knee's cascodes sit on rep_cas, a separate
        stack. vcas has a 10 pF reservoir.
-     - The code-step bench at ss_cold and ff_cold, rows ``step_replica_level``,
+     - The code-step bench at every corner, rows ``step_replica_level``,
        ``step_lines``, ``step_bias`` and ``step_bias_settle``.
    * - R31
      - medium
@@ -311,3 +311,9 @@ listed in ``signoff/pending`` with its figure.
        mode far above the band at ff_cold without drive.
      - The input is specified at the pads, with no bond wire.
      - Datasheet operating conditions, no bench.
+   * - R33
+     - high
+     - At 1.98 V and 85 C a code step's dip on vcas flips the hold latch and
+       vbias falls 553 mV.
+     - The latch cuts its sense pull-up. en low or a low vcas resets it.
+     - Code-step rows, every corner.

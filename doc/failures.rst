@@ -232,6 +232,42 @@ Replica gate released too early, then held again
    639 mV. The hold now senses vcas and latches once vcas has passed about
    1 V.
 
+Hold released by a code step at 1.98 V and 85 C
+   At ff_hot_high_rc a code step's charge sharing dipped vcas from 1.41 to
+   0.86 V. The hold's 4/0.15 sense pfet, with its gate on vcas, then had
+   1.1 V of source-gate voltage and a low threshold, so it out-drove the
+   0.42 um latch device. The latch let go and pulled rep_g to vss while en
+   stayed high. On the code-step bench's pass 111 to 000 to 111, vbias fell
+   by 552.8 mV, rep_cas dipped 28.4 mV and vbias took 2.01 us to settle
+   within 1 mV. The code-step rows ran only at ss_cold and ff_cold, where
+   the lower supply or the cold threshold leaves the latch in control. On
+   scratch copies of the code-step deck, each started from its first code's
+   operating point, the steps 001 to 110, 001 to 111 and 010 to 101 and
+   every 0.5 us pass through 000 that ends at 101, 110 or 111 released it at
+   ff_hot_high_rc. It was also released at ff with typical passives, 85 C
+   and 1.98 V, and in sample 6 of 20 at tt, 85 C and 1.98 V. Two attempts
+   were recorded:
+
+   1. A latch device of 1.5 um held every step of the bench at
+      ff_hot_high_rc (vbias 11.4 mV). The sense pfet then no longer reset
+      it with en low. cas_hold stayed at 0.30 V at ss_cold and 0.62 V at
+      ff_cold, and at wake-up rep_g rose while vcas was still at 0.54 V.
+   2. The latch cuts the sense pull-up through an 8 um pfet gated by
+      cas_ok, so no level of vcas releases it while en is high. It is reset
+      through cas_ok by en low, or by a detector that trips as vcas falls
+      below 0.49 to 0.64 V. The detector covers power-up, where en rises
+      with vdd. The hold still lets go at 0.77 to 1.34 V and starts as
+      before (settling 4.77 us at ss_cold, 29.1 mA at ff_cold). This is
+      placed.
+
+   The code-step rows now run at every corner. On the scratch copies, all
+   91 steps and passes met every code-step limit at ff_hot_high_rc,
+   ff_hot_low_vdd, ff_cold, ss_cold and at tt, 85 C and 1.98 V, with
+   cas_hold at 0 V throughout. So did 20 mismatch samples at tt, 85 C and
+   1.98 V and at ff with typical passives, 85 C and 1.98 V (vbias 12.7 mV
+   at worst). Those runs use the extracted core and were run once, not in
+   CI.
+
 Gain expansion at ss_hot
    The project's row holds the peak gain to 1.5 dB over the gain at
    -30 dBm. At ss_hot the units run at 0.54 times the typical current

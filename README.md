@@ -26,7 +26,7 @@ Lograd is a 2.4 GHz transmit power amplifier for the last stage of an IEEE 802.1
 
 ## Results
 
-The figures below come from the whole sign-off (`make signoff`, which runs `signoff run` on both configurations) over the nine corners of `signoff/lograd.toml`: the four locked ones (tt at 1.8 V and 27 C, ss_cold, ss_hot, ff_cold) and five crossings (each process with the opposite passive corner, and ff at 85 C and 1.62 V). lograd_core is simulated from its drawn layout, extracted by Magic with capacitance only and folded back into multi-finger devices, and every other block from its schematic. The model rows come from the Python model that the model bench fits at each corner from its own runs of the whole amplifier. The run was `make signoff` in the work tree on the design of commit 8d0125d, and the clean clones below gave the same values. The overdrive rows run at 1.62 and 1.98 V at every corner, and overdrive_mismatch also over 30 mismatch samples at each locked corner.
+The figures below come from the whole sign-off (`make signoff`, which runs `signoff run` on both configurations) over the nine corners of `signoff/lograd.toml`: the four locked ones (tt at 1.8 V and 27 C, ss_cold, ss_hot, ff_cold) and five crossings (each process with the opposite passive corner, and ff at 85 C and 1.62 V). lograd_core is simulated from its drawn layout, extracted by Magic with capacitance only and folded back into multi-finger devices, and every other block from its schematic. The model rows come from the Python model that the model bench fits at each corner from its own runs of the whole amplifier. The run was `make signoff` in the work tree on the design of commit 7748437. The overdrive rows run at 1.62 and 1.98 V at every corner, and overdrive_mismatch also over 30 mismatch samples at each locked corner.
 
 | Figure | Specification | tt | Worst corner | Bench |
 |---|---|---|---|---|
@@ -44,13 +44,13 @@ The figures below come from the whole sign-off (`make signoff`, which runs `sign
 | Common-mode mu, 0.5 to 6 GHz, every code | above 1 (project) | 1.064 | 1.036, ff_cold | sparam |
 | S11 at 2.44 GHz, code 111 | stretch, at most -10 dB | -11.14 dB | -6.81 dB, ff_cold_high_rc (unmet, stretch) | sparam |
 | Replica gate overdrive | 22 to 46 mV | 30.2 to 31.4 mV | 29.7 mV at ss_cold and 1.62 V, 38.4 mV at ff_cold_high_rc and 1.98 V | bias |
-| Replica gate overdrive, 30 mismatch samples | 22 to 46 mV | | 24.1 mV, ss_cold at 1.62 V (sample 29); 41.4 mV at most | bias |
+| Replica gate overdrive, 30 mismatch samples | 22 to 46 mV | | 25.6 mV, ss_cold at 1.62 V (sample 9); 39.9 mV at most | bias |
 | Replica loop phase margin | at least 60 deg | 76.6 deg | 73.5 deg, ff_cold | loop |
 | Summing amplifier, follower and cascode-level loops | at least 60 deg (project) | 75.6, 74.8, 85.2 deg | 65.6 deg (summing, ss_hot_low_rc) | loop_sum, loop_follower, loop_level |
-| Bias settling after power-up and wake-up | at most 10 us | 2.31 us | 4.77 us, ss_cold | startup |
-| Peak supply current in power-up and wake-up | at most 35 mA (project) | 13.5 mA | 29.0 mA, ff_cold | startup |
-| Replica level dip, line and vbias settling in a code step | 10 mV, 5 us, 1 us (project, ss_cold and ff_cold) | | 2.7 mV, 2.11 us, 0.04 us | code_step |
-| vbias excursion in a code step | at most 15 mV (project, ss_cold and ff_cold) | | 11.6 mV, ff_cold | code_step |
+| Bias settling after power-up and wake-up | at most 10 us | 2.30 us | 4.77 us, ss_cold | startup |
+| Peak supply current in power-up and wake-up | at most 35 mA (project) | 13.5 mA | 29.1 mA, ff_cold | startup |
+| Replica level dip, line and vbias settling in a code step | 10 mV, 5 us, 1 us (project) | 1.6 mV, 2.36 us, 0.04 us | 2.7 mV at ff_cold, 2.99 us at ff_hot_high_rc, 0.05 us at ss_hot | code_step |
+| vbias excursion in a code step | at most 15 mV (project) | 10.5 mV | 11.6 mV, ff_cold | code_step |
 | Common-mode ring-down, no drive, every code | at most 75 ns (project) | 31.6 ns | 44.9 ns, ff_cold_high_rc | kick |
 | Common-mode ring-down, -5 dBm drive, every active code | at most 150 ns (project) | 54.0 ns | 71.7 ns, ff_cold_high_rc | kick_drive |
 | Output match loss, Q = 10 coils | at most 1.6 dB (project) | 1.43 dB | 1.55 dB, ss_cold_low_rc | match_loss |
@@ -72,7 +72,7 @@ The drawn core has its own configuration, `signoff/lograd_core.toml` (kind analo
 
 The replica holds the units at a constant overdrive, which holds their inversion level and not their current: the quiescent current of a side spans 0.54 to 2.4 times tt, from ss_hot to ff_cold. The gain binds at ss_hot and the PAE at P1dB at ff_cold. Three changes hold both ends:
 
-- The enabled cascode gates sit at vcas, a level from lograd_bias referred to vss (the Vgs of a cascode finger at the units' peak current density, plus 0.18 V over poly), 1.41 to 1.71 V over the corners. With the gate at vdd the cascode reached its knee first at ff_cold. At P1dB at ff_cold the midp trough is now 0.29 V and the PAE rose by about 5 points. The replica's and the knee's cascodes sit on rep_cas, a separate copy of the level, so that a code step's charge on the lines never reaches the replica.
+- The enabled cascode gates sit at vcas, a level from lograd_bias referred to vss (the Vgs of a cascode finger at the units' peak current density, plus 0.18 V over poly), 1.41 to 1.71 V over the corners. With the gate at vdd the cascode reached its knee first at ff_cold. At P1dB at ff_cold the midp trough is now 0.29 V and the PAE rose by about 5 points. The replica's and the knee's cascodes sit on rep_cas, a separate copy of the level, so that a code step's charge on the lines dips rep_cas by at most 2.7 mV.
 - The units are 64 um of common-source device under 100 um of cascode (48 and 80 um before), for the gain at ss_hot.
 - The drain load is 300 ohm differential, where the Q = 10 chokes keep the output loss under 1.6 dB at every corner.
 
@@ -90,20 +90,22 @@ Shunt feedback from drain to gate and an overdrive tilted lower at ff_cold were 
 
 The replica's reference is a threshold-referenced knee: a device of the replica's geometry whose gate an extractor of long devices holds at its threshold plus 34 mV, with its drain on a cascode at rep_cas like the replica's, mirrored twice into rep_d. The overdrive is 29.7 to 38.4 mV at every corner and supply end, within 29.5 to 38.5 mV, which keeps 4 sigma of mismatch (sigma near 1.85 mV) inside 22 to 46 mV. Moving vcas and rep_cas together by 0.1 V moves it by 3.4 to 9.2 mV (bias bench with both levels shifted, extracted, run once and not in CI), so the level generator's own spread is part of the overdrive's. The bias block with its replica and the level generator draws 1.80 to 1.96 mA at tt (1.62 to 1.98 V), 1.29 mA at ss_hot and 3.87 mA at ff_cold.
 
-`make mismatch` ran 300 samples of the bias bench (seeds 1 to 300) at each locked corner and supply end on the extracted core, and none of the 2400 lies outside 22 to 46 mV:
+`make mismatch` ran 300 samples of the bias bench (seeds 1 to 300) at each locked corner and supply end on the extracted core, on the design of commit 7748437, and none of the 2400 lies outside 22 to 46 mV:
 
 | Corner | Mean | Sigma | Lowest, sample | Highest, sample |
 |---|---|---|---|---|
-| tt, 1.62 V | 31.39 mV | 1.89 mV | 25.76 mV, 64 | 35.94 mV, 211 |
-| tt, 1.98 V | 30.16 mV | 1.93 mV | 24.77 mV, 64 | 35.22 mV, 99 |
-| ss_cold, 1.62 V | 29.68 mV | 1.92 mV | 23.88 mV, 64 | 34.51 mV, 49 |
-| ss_cold, 1.98 V | 31.37 mV | 1.91 mV | 25.80 mV, 64 | 36.04 mV, 69 |
-| ss_hot, 1.62 V | 37.06 mV | 1.91 mV | 31.34 mV, 64 | 41.76 mV, 211 |
-| ss_hot, 1.98 V | 36.68 mV | 1.94 mV | 31.27 mV, 64 | 41.71 mV, 99 |
-| ff_cold, 1.62 V | 37.27 mV | 1.79 mV | 31.91 mV, 64 | 41.63 mV, 49 |
-| ff_cold, 1.98 V | 37.93 mV | 1.82 mV | 32.74 mV, 64 | 42.48 mV, 99 |
+| tt, 1.62 V | 31.38 mV | 1.89 mV | 26.96 mV, 157 | 35.61 mV, 91 |
+| tt, 1.98 V | 30.15 mV | 1.92 mV | 25.82 mV, 88 | 35.00 mV, 99 |
+| ss_cold, 1.62 V | 29.67 mV | 1.93 mV | 25.13 mV, 288 | 34.11 mV, 91 |
+| ss_cold, 1.98 V | 31.36 mV | 1.91 mV | 26.93 mV, 157 | 35.70 mV, 91 |
+| ss_hot, 1.62 V | 37.05 mV | 1.91 mV | 32.51 mV, 157 | 41.33 mV, 91 |
+| ss_hot, 1.98 V | 36.67 mV | 1.93 mV | 32.26 mV, 60 | 41.49 mV, 99 |
+| ff_cold, 1.62 V | 37.26 mV | 1.80 mV | 33.06 mV, 157 | 41.35 mV, 91 |
+| ff_cold, 1.98 V | 37.93 mV | 1.82 mV | 33.77 mV, 157 | 42.27 mV, 99 |
 
-The sigma is 1.79 to 1.94 mV, a little over the 1.85 mV of the plan at the slow corners and tt, so ss_cold at 1.62 V sits 4 sigma from 22 mV only just (29.68 less 7.68 mV).
+The sigma is 1.80 to 1.93 mV, a little over the 1.85 mV of the plan at the slow corners and tt, so ss_cold at 1.62 V sits 3.97 sigma from 22 mV (29.67 less 22 mV is 7.67 mV).
+
+A latch holds rep_g low at power-up and at every wake-up until vcas has passed 0.77 to 1.34 V, so that the units never see a full vbias while their lines rise. Once set, the latch cuts its own sense pull-up, so a code step's dip on vcas (down to 0.86 V at 1.98 V and 85 C) cannot release it while en is high. en low resets it, and so does vcas below an nfet threshold, which covers power-up. The code-step rows run at every corner. Every ordered step between active codes and every 0.5 us pass through 000, each started from its first code's operating point, held every code-step limit at ff_hot_high_rc, ff_hot_low_vdd, ff_cold, ss_cold and at tt, 85 C and 1.98 V, and so did 20 mismatch samples of the code-step bench at tt and at ff with typical passives, both at 85 C and 1.98 V (scratch copies of the code-step deck on the extracted core, run once and not in CI).
 
 The loops of lograd_bias each have a bench of their own, opened at a gate with the real load on both sides by a two-run voltage and current injection: the replica loop (loop, crossing 13 to 37 MHz), the knee's summing amplifier (loop_sum), the mirror-gate follower (loop_follower) and the cascode level's threshold reference (loop_level).
 
