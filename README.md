@@ -26,7 +26,7 @@ Lograd is a 2.4 GHz transmit power amplifier for the last stage of an IEEE 802.1
 
 ## Results
 
-The figures below come from the whole sign-off (`make signoff`, which runs `signoff run` on both configurations) over the nine corners of `signoff/lograd.toml`: the four locked ones (tt at 1.8 V and 27 C, ss_cold, ss_hot, ff_cold) and five crossings (each process with the opposite passive corner, and ff at 85 C and 1.62 V). lograd_core is simulated from its drawn layout, extracted by Magic with capacitance only and folded back into multi-finger devices, and every other block from its schematic. The model rows come from the Python model that the model bench fits at each corner from its own runs of the whole amplifier. The run was `make signoff` in the work tree on the design of commit 7748437. The overdrive rows run at 1.62 and 1.98 V at every corner, and overdrive_mismatch also over 30 mismatch samples at each locked corner.
+The figures below come from the whole sign-off (`make signoff`, which runs `signoff run` on both configurations) over the nine corners of `signoff/lograd.toml`: the four locked ones (tt at 1.8 V and 27 C, ss_cold, ss_hot, ff_cold) and five crossings (each process with the opposite passive corner, and ff at 85 C and 1.62 V). lograd_core is simulated from its drawn layout, extracted by Magic with capacitance only and folded back into multi-finger devices, and every other block from its schematic. The model rows come from the Python model that the model bench fits at each corner from its own runs of the whole amplifier. The run was `make signoff` in the work tree on the design of commit 7748437, and the clean clone below gave the same values. The overdrive rows run at 1.62 and 1.98 V at every corner, and overdrive_mismatch also over 30 mismatch samples at each locked corner.
 
 | Figure | Specification | tt | Worst corner | Bench |
 |---|---|---|---|---|
@@ -123,17 +123,18 @@ Every crossing corner is in the sign-off, so every bench runs there and each cas
 
 ### CI time
 
-A clean clone of 27af67d with an empty HOME passed `.ci/run` in 21.0 minutes on 8 cores: 76 tests, SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the amplifier with both circuit faults caught, and 155.0 core-minutes in 526 runs. The amplifier's rows took 19.7 minutes and its two faults 22 s, because the swapped-driver fault reruns `model_gain`, which gives the model's small-signal gain of every code alone. An earlier clean clone of 8d0125d, whose fault reran the whole model bench at every corner, took 25.2 minutes, 6.2 of them for the faults. Both gave the figures of the work-tree sign-off above, value for value. The kick benches run each code on its own, which spreads them over the cores. `.ci/run` prints each bench's core-minutes (`scripts/bench_minutes.py`):
+A clean clone of 94cf4e9 with an empty HOME passed `.ci/run` in 20.7 minutes on 8 cores: 76 tests, SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the amplifier with both circuit faults caught, and 152.1 core-minutes in 533 runs. The amplifier's rows took 19.4 minutes and its two faults 21 s, because the swapped-driver fault reruns `model_gain`, which gives the model's small-signal gain of every code alone. It gave the figures of the work-tree sign-off above, value for value. The kick benches run each code on its own, which spreads them over the cores. `.ci/run` prints each bench's core-minutes (`scripts/bench_minutes.py`):
 
 | Bench | Core-minutes a corner | Nine corners, samples included |
 |---|---|---|
-| kick_drive | 5.7 to 6.6 | 55.3 |
-| compression | 3.0 to 3.2 | 27.9 |
-| kick | 2.1 to 2.2 | 19.3 |
-| model | 1.9 to 2.2 | 18.9 |
-| bias (30 samples at two supplies at each locked corner) | 1.8 to 2.1 locked, 0.1 crossing | 8.4 |
-| transmit | 0.6 to 0.7 | 5.8 |
-| every other bench | under 0.5 | 5.4 |
+| kick_drive | 5.9 to 7.2 | 58.2 |
+| compression | 2.9 to 3.5 | 30.3 |
+| kick | 2.3 to 2.6 | 21.7 |
+| model | 2.1 to 2.2 | 19.7 |
+| bias (30 samples at two supplies at each locked corner) | 1.8 to 1.9 locked, 0.1 crossing | 7.9 |
+| transmit | 0.6 | 5.4 |
+| code_step | 0.4 | 3.7 |
+| every other bench | under 0.5 | 5.3 |
 
 The compression bench costs 1.5 times what it did before, because it reads P1dB on 0.1 dB steps.
 
